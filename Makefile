@@ -1,0 +1,43 @@
+#----------------------------------------------------------------------
+# Makefile  Build, tests and sign-off of the biolinlog column
+#----------------------------------------------------------------------
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/biolinlog.toml
+BUILD   := build
+SEQ_SO  := $(BUILD)/seq/seq_cosim.so
+RTL     := rtl/sequencer.sv rtl/seq_cosim.sv
+
+.PHONY: all seq test signoff column crossings pending clean
+
+all: seq
+
+# sequencer for d_cosim
+# vlnggen names its library after the first file ending in .v, so the
+# wrapper is linked under that name.
+$(SEQ_SO): $(RTL)
+	rm -rf $(BUILD)/seq
+	mkdir -p $(BUILD)/seq
+	ln -s ../../rtl/seq_cosim.sv $(BUILD)/seq/seq_cosim.v
+	cd $(BUILD)/seq && ngspice vlnggen -- -sv --top-module seq_cosim seq_cosim.v ../../rtl/sequencer.sv > vlnggen.log 2>&1 \
+		|| { cat vlnggen.log; exit 1; }
+	test -f $@ || { cat $(BUILD)/seq/vlnggen.log; exit 1; }
+
+seq: $(SEQ_SO)
+
+# unit tests of the project's own measurement code
+test: seq
+	$(PYTHON) -m pytest -q tests
+
+# whole-column pixel frame at tt for the four light levels
+column: seq
+	$(SIGNOFF) sim $(CONFIG) column_flag --corner tt --at iph=10p,100p,5n,500n
+
+signoff: seq
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

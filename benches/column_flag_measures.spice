@@ -1,0 +1,23 @@
+*----------------------------------------------------------------------
+* column_flag_measures.spice  Figures of a judged pixel frame
+*----------------------------------------------------------------------
+* Needs t1, frame, vdig and expect_log, and the rig's node and source names.
+* Figures are scaled inside par(), because a param measure fails in a deck
+* of this size (ngspice loses the placeholder of its expression).
+
+* mode flag, one period after the level latch
+.meas tran flag_ok  find par('1 - abs((v(mode_a) > vdig / 2) - expect_log)') at={t1 + 27.9u}
+
+* power over the frame, every supply and reference
+.meas tran power_mw avg par('-1e3 * (v(vdd) * i(VDD) + v(vdig) * i(VDIG) + v(vy_s) * i(VYS) + v(vrst_s) * i(VRSTS) + v(vlog_s) * i(VLOGS))')
++ from={t1} to={t1 + frame}
+
+* delta-reset output, inside the output window
+.meas tran dro_ua   avg par('1e6 * i(VDRO)') from={t1 + 27.15u} to={t1 + 27.58u}
+
+* photodiode against VRST at the end of reset
+.meas tran reset_error_mv find par('1e3 * abs(v(pd) - v(vrst))') at={t1 + 25.25u}
+
+* integrator inputs against VCMI through the readout
+.meas tran input_excursion_mv max par('1e3 * max(abs(v(ina) - v(xcol.vcmi)), abs(v(xcol.inb) - v(xcol.vcmi)))')
++ from={t1 + 20.2u} to={t1 + 28.1u}

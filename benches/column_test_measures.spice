@@ -1,0 +1,13 @@
+*----------------------------------------------------------------------
+* column_test_measures.spice  Figures of a judged test frame
+*----------------------------------------------------------------------
+* Needs t1, vdig, itest and expect_log, and the rig's node and source names.
+* The error is the mean of the magnitude, never less than the magnitude of
+* the mean, so no param measure is needed.
+
+* delta-reset output against ITEST
+.meas tran error_pct_fs avg par('100 * abs(i(VDRO) - itest) / 10u') from={t1 + 27.15u} to={t1 + 27.58u}
+.meas tran offset_na    avg par('1e9 * (i(VDRO) - itest)') from={t1 + 27.15u} to={t1 + 27.58u}
+
+* production flag test
+.meas tran test_flag_ok find par('1 - abs((v(mode_a) > vdig / 2) - expect_log)') at={t1 + 27.9u}

@@ -1,0 +1,111 @@
+*----------------------------------------------------------------------
+* integrator.spice  Fully differential integrator with VCMI buffer
+*----------------------------------------------------------------------
+.subckt integrator VDD VSS INA INB OUTP OUTN VCMI IBOTA IBTS IBTL
++ I_RST I_HA I_HB I_TS I_TL
+XCORE VDD VSS INA INB OUTP OUTN OUTP OUTN VCMI IBOTA IBTS IBTL
++ I_RST I_HA I_HB I_TS I_TL integrator_core
+.ends integrator
+
+* The OTA drains (DRP, DRN) and the output nets are separate ports so that
+* the loop testbench can break both loops there. The wrapper above ties them.
+.subckt integrator_core VDD VSS INA INB OUTP OUTN DRP DRN VCMI IBOTA IBTS IBTL
++ I_RST I_HA I_HB I_TS I_TL
+
+*---------------------------------------------------------------- bias
+* 4 uA unit from IBOTA
+XBN0  IBOTA   IBOTA   VSS     VSS  sg13_hv_nmos w=4u   l=2u as=2p   ad=2p   ps=9u   pd=9u
+XBN1  pbias   IBOTA   VSS     VSS  sg13_hv_nmos w=4u   l=2u as=2p   ad=2p   ps=9u   pd=9u
+XBN2  pcasc   IBOTA   VSS     VSS  sg13_hv_nmos w=4u   l=2u as=2p   ad=2p   ps=9u   pd=9u
+XBP0  pbias   pbias   VDD     VDD  sg13_hv_pmos w=8u   l=2u ng=2 as=4p   ad=4p   ps=17u  pd=17u
+
+* cascode gates, about 0.4 V across the sinks and the tops
+XBP1  pcasc   pcasc   VDD     VDD  sg13_hv_pmos w=1u   l=2u as=0.5p ad=0.5p ps=3u   pd=3u
+XBP2  ncasc   pbias   VDD     VDD  sg13_hv_pmos w=8u   l=2u ng=2 as=4p   ad=4p   ps=17u  pd=17u
+XBN3  ncasc   ncasc   VSS     VSS  sg13_hv_nmos w=1u   l=4u as=0.5p ad=0.5p ps=3u   pd=3u
+
+* common-mode target near 0.45 VDD, each half in its own well
+XRF1  cmref   cmref   VDD     VDD    sg13_hv_pmos w=1u l=48u as=0.5p ad=0.5p ps=3u pd=3u
+XRF2  VSS     VSS     cmref   cmref  sg13_hv_pmos w=1u l=20u as=0.5p ad=0.5p ps=3u pd=3u
+
+*---------------------------------------------------------------- folded cascode
+XTAIL tail    pbias   VDD     VDD  sg13_hv_pmos w=72u  l=2u ng=18 as=36p ad=36p ps=90u pd=90u
+XINA  foldn   INA     tail    tail sg13_hv_pmos w=120u l=0.5u ng=12 as=60p ad=60p ps=150u pd=150u
+XINB  foldp   INB     tail    tail sg13_hv_pmos w=120u l=0.5u ng=12 as=60p ad=60p ps=150u pd=150u
+
+* sinks of 36 uA, set by the common-mode loop
+XSKN  foldn   cmctl   VSS     VSS  sg13_hv_nmos w=18u  l=1u ng=9 as=9p  ad=9p  ps=22u pd=22u
+XSKP  foldp   cmctl   VSS     VSS  sg13_hv_nmos w=18u  l=1u ng=9 as=9p  ad=9p  ps=22u pd=22u
+XCNN  DRN     ncasc   foldn   VSS  sg13_hv_nmos w=10u  l=0.5u    as=5p  ad=5p  ps=12u pd=12u
+XCNP  DRP     ncasc   foldp   VSS  sg13_hv_nmos w=10u  l=0.5u    as=5p  ad=5p  ps=12u pd=12u
+
+* tops of 18 uA
+XTPN  topn    pbias   VDD     VDD  sg13_hv_pmos w=36u  l=2u ng=9 as=18p ad=18p ps=45u pd=45u
+XTPP  topp    pbias   VDD     VDD  sg13_hv_pmos w=36u  l=2u ng=9 as=18p ad=18p ps=45u pd=45u
+XCPN  DRN     pcasc   topn    VDD  sg13_hv_pmos w=10u  l=0.5u    as=5p  ad=5p  ps=12u pd=12u
+XCPP  DRP     pcasc   topp    VDD  sg13_hv_pmos w=10u  l=0.5u    as=5p  ad=5p  ps=12u pd=12u
+
+* output load for the dominant pole
+XCLN  OUTN    VSS     cap_cmim w=18e-6 l=18e-6
+XCLP  OUTP    VSS     cap_cmim w=18e-6 l=18e-6
+
+* integrating capacitors, 10 pF each
+XCIA  INA     OUTN    cap_cmim w=81.6e-6 l=81.6e-6
+XCIB  INB     OUTP    cap_cmim w=81.6e-6 l=81.6e-6
+
+*---------------------------------------------------------------- common-mode feedback
+* one sense pair per output against cmref, linear to about 0.5 V
+XCTA  cmtaila pbias   VDD     VDD      sg13_hv_pmos w=8u l=2u ng=2 as=4p ad=4p ps=17u pd=17u
+XSAO  cmsense OUTP    cmtaila cmtaila  sg13_hv_pmos w=2u l=4u as=1p ad=1p ps=5u pd=5u
+XSAR  cmctl   cmref   cmtaila cmtaila  sg13_hv_pmos w=2u l=4u as=1p ad=1p ps=5u pd=5u
+XCTB  cmtailb pbias   VDD     VDD      sg13_hv_pmos w=8u l=2u ng=2 as=4p ad=4p ps=17u pd=17u
+XSBO  cmsense OUTN    cmtailb cmtailb  sg13_hv_pmos w=2u l=4u as=1p ad=1p ps=5u pd=5u
+XSBR  cmctl   cmref   cmtailb cmtailb  sg13_hv_pmos w=2u l=4u as=1p ad=1p ps=5u pd=5u
+* cascoded loads, so the sinks copy cmctl at their own drain voltage
+XLCS  cmsense ncasc   ldsense VSS      sg13_hv_nmos w=2.2u l=0.5u as=1.1p ad=1.1p ps=5u pd=5u
+XLDS  ldsense cmsense VSS     VSS      sg13_hv_nmos w=2u   l=1u   as=1p   ad=1p   ps=5u pd=5u
+XLCR  cmctl   ncasc   ldctl   VSS      sg13_hv_nmos w=2.2u l=0.5u as=1.1p ad=1.1p ps=5u pd=5u
+XLDR  ldctl   cmctl   VSS     VSS      sg13_hv_nmos w=2u   l=1u   as=1p   ad=1p   ps=5u pd=5u
+
+*---------------------------------------------------------------- VCMI buffer
+* replica of the memory fine transistor at 3 uA, lifted by one follower VGS
+XRPS  level   pbias   VDD     VDD  sg13_hv_pmos w=6u  l=2u as=3p   ad=3p   ps=13u pd=13u
+XLVL  level   level   replica VSS  sg13_hv_nmos w=2u  l=1u as=1p   ad=1p   ps=5u pd=5u
+XREP  replica replica VSS     VSS  sg13_hv_nmos w=2u  l=2u as=1p   ad=1p   ps=5u pd=5u
+
+* flipped-voltage follower. XFOL is 1.25 times the density ratio of XLVL
+* because it runs at a lower drain voltage, which would leave VCMI low.
+XFBS  fvfx    pbias   VDD     VDD  sg13_hv_pmos w=24u l=2u ng=6 as=12p ad=12p ps=27u pd=27u
+XFOL  fvfx    level   VCMI    VSS  sg13_hv_nmos w=10u l=1u ng=2 as=5p ad=5p ps=12u pd=12u
+XSHN  VCMI    fvfx    VSS     VSS  sg13_hv_nmos w=1u  l=2u as=0.5p ad=0.5p ps=3u pd=3u
+XFCC  fvfx    VSS     cap_cmim w=18e-6 l=18e-6
+
+*---------------------------------------------------------------- phase inverters
+XIRN  rstb    I_RST   VSS     VSS  sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
+XIRP  rstb    I_RST   VDD     VDD  sg13_hv_pmos w=1u   l=0.4u  as=0.5p  ad=0.5p  ps=3u pd=3u
+XISN  tsb     I_TS    VSS     VSS  sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
+XISP  tsb     I_TS    VDD     VDD  sg13_hv_pmos w=1u   l=0.4u  as=0.5p  ad=0.5p  ps=3u pd=3u
+XILN  tlb     I_TL    VSS     VSS  sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
+XILP  tlb     I_TL    VDD     VDD  sg13_hv_pmos w=1u   l=0.4u  as=0.5p  ad=0.5p  ps=3u pd=3u
+
+*---------------------------------------------------------------- reset and hold switches
+XRON  OUTP    I_RST   OUTN    VSS  sg13_hv_nmos w=1u   l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
+XROP  OUTP    rstb    OUTN    VDD  sg13_hv_pmos w=2u   l=0.4u  as=1p   ad=1p   ps=5u pd=5u
+XRIA  INA     I_RST   VCMI    VSS  sg13_hv_nmos w=1u   l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
+XRIB  INB     I_RST   VCMI    VSS  sg13_hv_nmos w=1u   l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
+
+* hold switches carry the whole window current of the other side
+XHA   INA     I_HA    VCMI    VSS  sg13_hv_nmos w=4u   l=0.45u as=2p   ad=2p   ps=9u pd=9u
+XHB   INB     I_HB    VCMI    VSS  sg13_hv_nmos w=4u   l=0.45u as=2p   ad=2p   ps=9u pd=9u
+
+*---------------------------------------------------------------- threshold currents
+* the copies always flow, into INB or into VCMI
+XTS0  IBTS    IBTS    VDD     VDD  sg13_hv_pmos w=1u   l=8u    as=0.5p ad=0.5p ps=3u pd=3u
+XTS1  tscopy  IBTS    VDD     VDD  sg13_hv_pmos w=1u   l=8u    as=0.5p ad=0.5p ps=3u pd=3u
+XTSI  tscopy  I_TS    INB     VSS  sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
+XTSV  tscopy  tsb     VCMI    VSS  sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
+XTL0  IBTL    IBTL    VDD     VDD  sg13_hv_pmos w=2u   l=4u    as=1p   ad=1p   ps=5u pd=5u
+XTL1  tlcopy  IBTL    VDD     VDD  sg13_hv_pmos w=2u   l=4u    as=1p   ad=1p   ps=5u pd=5u
+XTLI  tlcopy  I_TL    INB     VSS  sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
+XTLV  tlcopy  tlb     VCMI    VSS  sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
+.ends integrator_core

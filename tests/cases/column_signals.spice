@@ -1,0 +1,52 @@
+column_signals: known waveforms on the node names of the column rig
+*----------------------------------------------------------------------
+* column_signals.spice  Known answers for the column measures
+*----------------------------------------------------------------------
+.param t1 = 1u
+.param frame = 25.3u
+.param vdig = 1.2
+.param itest = 1u
+.param expect_log = 1
+.param mode_level = 1.2
+.param idro = 7u
+.param ina_peak = 12m
+.param ina_dip = -25m
+.param inb_peak = 4m
+.param inb_dip = -3m
+
+* supplies, each with a known load
+VDD   vdd    0 3.3
+ILDD  vdd    0 100u
+VDIG  vdig   0 1.2
+ILDG  vdig   0 10u
+VYS   vy_s   0 3.05
+ILDY  vy_s   0 5u
+VRSTS vrst_s 0 1.6
+ILDR  vrst_s 0 1u
+VLOGS vlog_s 0 1.6
+ILDL  vlog_s 0 2u
+
+* mode flag from the sequencer
+VMODE mode_a 0 pwl(0 0 {t1 + 26.8u} 0 {t1 + 26.81u} {mode_level})
+
+* delta-reset output current
+IDRO 0 dro {idro}
+VDRO dro ina_meter 0
+RDRO ina_meter 0 1k
+
+* photodiode 3 mV above VRST at the end of reset
+VRST vrst 0 1.6
+VPD  pd   0 pwl(0 1.7 {t1 + 25u} 1.7 {t1 + 25.2u} 1.603)
+
+* integrator inputs around VCMI
+.subckt rigcolumn ina
+VCMI vcmi 0 0.9
+VINB inb 0 pwl(0 0.9 {t1 + 22u} 0.9 {t1 + 22.1u} {0.9 + inb_peak} {t1 + 23u} {0.9 + inb_dip} {t1 + 24u} 0.9)
+.ends rigcolumn
+XCOL ina rigcolumn
+VINA ina 0 pwl(0 0.9 {t1 + 21u} 0.9 {t1 + 21.1u} {0.9 + ina_peak} {t1 + 21.5u} {0.9 + ina_dip} {t1 + 22u} 0.9)
+
+.tran 20n {t1 + 28.2u}
+.include ../../benches/column_flag_measures.spice
+.include ../../benches/column_test_measures.spice
+.end
