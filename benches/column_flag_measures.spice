@@ -18,6 +18,9 @@
 * photodiode against VRST at the end of reset
 .meas tran reset_error_mv find par('1e3 * abs(v(pd) - v(vrst))') at={t1 + 25.25u}
 
-* integrator inputs against VCMI through the readout
-.meas tran input_excursion_mv max par('1e3 * max(abs(v(ina) - v(xcol.vcmi)), abs(v(xcol.inb) - v(xcol.vcmi)))')
+* integrator inputs against VCMI inside the five integrating windows
+* Each window opens 30 ns after its clock edge, the sequencer's output delay.
+.meas tran input_excursion_mv max par('((time > t1 + 20.33u && time < t1 + 20.83u) || (time > t1 + 20.93u && time < t1 + 21.43u)
++ || (time > t1 + 25.53u && time < t1 + 26.03u) || (time > t1 + 26.13u && time < t1 + 26.63u)
++ || (time > t1 + 27.13u && time < t1 + 27.63u)) ? 1e3 * max(abs(v(ina) - v(xcol.vcmi)), abs(v(xcol.inb) - v(xcol.vcmi))) : 0')
 + from={t1 + 20.2u} to={t1 + 28.1u}

@@ -29,13 +29,14 @@ XRF1  cmref   cmref   VDD     VDD    sg13_hv_pmos w=1u l=48u as=0.5p ad=0.5p ps=
 XRF2  VSS     VSS     cmref   cmref  sg13_hv_pmos w=1u l=20u as=0.5p ad=0.5p ps=3u pd=3u
 
 *---------------------------------------------------------------- folded cascode
-XTAIL tail    pbias   VDD     VDD  sg13_hv_pmos w=72u  l=2u ng=18 as=36p ad=36p ps=90u pd=90u
-XINA  foldn   INA     tail    tail sg13_hv_pmos w=120u l=0.5u ng=12 as=60p ad=60p ps=150u pd=150u
-XINB  foldp   INB     tail    tail sg13_hv_pmos w=120u l=0.5u ng=12 as=60p ad=60p ps=150u pd=150u
+* 72 uA tail and a wide pair in weak inversion keep the input excursion small
+XTAIL tail    pbias   VDD     VDD  sg13_hv_pmos w=144u l=2u ng=36 as=72p  ad=72p  ps=180u pd=180u
+XINA  foldn   INA     tail    tail sg13_hv_pmos w=240u l=0.5u ng=24 as=120p ad=120p ps=300u pd=300u
+XINB  foldp   INB     tail    tail sg13_hv_pmos w=240u l=0.5u ng=24 as=120p ad=120p ps=300u pd=300u
 
-* sinks of 36 uA, set by the common-mode loop
-XSKN  foldn   cmctl   VSS     VSS  sg13_hv_nmos w=18u  l=1u ng=9 as=9p  ad=9p  ps=22u pd=22u
-XSKP  foldp   cmctl   VSS     VSS  sg13_hv_nmos w=18u  l=1u ng=9 as=9p  ad=9p  ps=22u pd=22u
+* sinks of 54 uA, set by the common-mode loop
+XSKN  foldn   cmctl   VSS     VSS  sg13_hv_nmos w=27u  l=1u ng=9 as=13.5p ad=13.5p ps=33u pd=33u
+XSKP  foldp   cmctl   VSS     VSS  sg13_hv_nmos w=27u  l=1u ng=9 as=13.5p ad=13.5p ps=33u pd=33u
 XCNN  DRN     ncasc   foldn   VSS  sg13_hv_nmos w=10u  l=0.5u    as=5p  ad=5p  ps=12u pd=12u
 XCNP  DRP     ncasc   foldp   VSS  sg13_hv_nmos w=10u  l=0.5u    as=5p  ad=5p  ps=12u pd=12u
 
@@ -54,18 +55,46 @@ XCIA  INA     OUTN    cap_cmim w=81.6e-6 l=81.6e-6
 XCIB  INB     OUTP    cap_cmim w=81.6e-6 l=81.6e-6
 
 *---------------------------------------------------------------- common-mode feedback
-* one sense pair per output against cmref, linear to about 0.5 V
-XCTA  cmtaila pbias   VDD     VDD      sg13_hv_pmos w=8u l=2u ng=2 as=4p ad=4p ps=17u pd=17u
-XSAO  cmsense OUTP    cmtaila cmtaila  sg13_hv_pmos w=2u l=4u as=1p ad=1p ps=5u pd=5u
-XSAR  cmctl   cmref   cmtaila cmtaila  sg13_hv_pmos w=2u l=4u as=1p ad=1p ps=5u pd=5u
-XCTB  cmtailb pbias   VDD     VDD      sg13_hv_pmos w=8u l=2u ng=2 as=4p ad=4p ps=17u pd=17u
-XSBO  cmsense OUTN    cmtailb cmtailb  sg13_hv_pmos w=2u l=4u as=1p ad=1p ps=5u pd=5u
-XSBR  cmctl   cmref   cmtailb cmtailb  sg13_hv_pmos w=2u l=4u as=1p ad=1p ps=5u pd=5u
-* cascoded loads, so the sinks copy cmctl at their own drain voltage
-XLCS  cmsense ncasc   ldsense VSS      sg13_hv_nmos w=2.2u l=0.5u as=1.1p ad=1.1p ps=5u pd=5u
-XLDS  ldsense cmsense VSS     VSS      sg13_hv_nmos w=2u   l=1u   as=1p   ad=1p   ps=5u pd=5u
-XLCR  cmctl   ncasc   ldctl   VSS      sg13_hv_nmos w=2.2u l=0.5u as=1.1p ad=1.1p ps=5u pd=5u
-XLDR  ldctl   cmctl   VSS     VSS      sg13_hv_nmos w=2u   l=1u   as=1p   ad=1p   ps=5u pd=5u
+* The loop holds the output common mode minus the input common mode, that
+* is the common mode of the two capacitor voltages. A single-sided window
+* then leaves the input excursion on both outputs alike, and it drops out
+* of V_OD at each hold change.
+
+* one sense pair per output against cmref, linear to about 0.5 V at tt
+XCTA  cmtaila pbias   VDD     VDD      sg13_hv_pmos w=8u l=2u ng=2 as=4p   ad=4p   ps=17u pd=17u
+XSAO  cmsense OUTP    cmtaila cmtaila  sg13_hv_pmos w=2u l=4u      as=1p   ad=1p   ps=5u  pd=5u
+XSAR  cmctl   cmref   cmtaila cmtaila  sg13_hv_pmos w=2u l=4u      as=1p   ad=1p   ps=5u  pd=5u
+XCTB  cmtailb pbias   VDD     VDD      sg13_hv_pmos w=8u l=2u ng=2 as=4p   ad=4p   ps=17u pd=17u
+XSBO  cmsense OUTN    cmtailb cmtailb  sg13_hv_pmos w=2u l=4u      as=1p   ad=1p   ps=5u  pd=5u
+XSBR  cmctl   cmref   cmtailb cmtailb  sg13_hv_pmos w=2u l=4u      as=1p   ad=1p   ps=5u  pd=5u
+
+* one pair per input against VCMI, same gm as the output pairs
+XCTC  cmtailc pbias   VDD     VDD      sg13_hv_pmos w=8u l=2u ng=2 as=4p   ad=4p   ps=17u pd=17u
+XSCV  cmsense VCMI    cmtailc cmtailc  sg13_hv_pmos w=2u l=4u      as=1p   ad=1p   ps=5u  pd=5u
+XSCI  cmctl   sensea  cmtailc cmtailc  sg13_hv_pmos w=2u l=4u      as=1p   ad=1p   ps=5u  pd=5u
+XCTD  cmtaild pbias   VDD     VDD      sg13_hv_pmos w=8u l=2u ng=2 as=4p   ad=4p   ps=17u pd=17u
+XSDV  cmsense VCMI    cmtaild cmtaild  sg13_hv_pmos w=2u l=4u      as=1p   ad=1p   ps=5u  pd=5u
+XSDI  cmctl   senseb  cmtaild cmtaild  sg13_hv_pmos w=2u l=4u      as=1p   ad=1p   ps=5u  pd=5u
+
+* cascoded loads of 8 uA, so the sinks copy cmctl at their own drain voltage
+XLCS  cmsense ncasc   ldsense VSS      sg13_hv_nmos w=4.4u l=0.5u as=2.2p ad=2.2p ps=9u pd=9u
+XLDS  ldsense cmsense VSS     VSS      sg13_hv_nmos w=4u   l=1u   as=2p   ad=2p   ps=9u pd=9u
+XLCR  cmctl   ncasc   ldctl   VSS      sg13_hv_nmos w=4.4u l=0.5u as=2.2p ad=2.2p ps=9u pd=9u
+XLDR  ldctl   cmctl   VSS     VSS      sg13_hv_nmos w=4u   l=1u   as=2p   ad=2p   ps=9u pd=9u
+
+* Input sensing is on only while one input is held. With both inputs
+* floating, as in the gap between the windows, their common mode follows
+* the outputs and the loop would have nothing to act on.
+XNHP1 nhmid   I_HA    VDD     VDD  sg13_hv_pmos w=2u   l=0.4u  as=1p    ad=1p    ps=5u pd=5u
+XNHP2 holdb   I_HB    nhmid   VDD  sg13_hv_pmos w=2u   l=0.4u  as=1p    ad=1p    ps=5u pd=5u
+XNHN1 holdb   I_HA    VSS     VSS  sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
+XNHN2 holdb   I_HB    VSS     VSS  sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
+XIHN  hold    holdb   VSS     VSS  sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
+XIHP  hold    holdb   VDD     VDD  sg13_hv_pmos w=1u   l=0.4u  as=0.5p  ad=0.5p  ps=3u pd=3u
+XSNA  INA     hold    sensea  VSS  sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
+XSVA  VCMI    holdb   sensea  VSS  sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
+XSNB  INB     hold    senseb  VSS  sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
+XSVB  VCMI    holdb   senseb  VSS  sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
 
 *---------------------------------------------------------------- VCMI buffer
 * replica of the memory fine transistor at 3 uA, lifted by one follower VGS
@@ -104,8 +133,8 @@ XTS0  IBTS    IBTS    VDD     VDD  sg13_hv_pmos w=1u   l=8u    as=0.5p ad=0.5p p
 XTS1  tscopy  IBTS    VDD     VDD  sg13_hv_pmos w=1u   l=8u    as=0.5p ad=0.5p ps=3u pd=3u
 XTSI  tscopy  I_TS    INB     VSS  sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
 XTSV  tscopy  tsb     VCMI    VSS  sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
-XTL0  IBTL    IBTL    VDD     VDD  sg13_hv_pmos w=2u   l=4u    as=1p   ad=1p   ps=5u pd=5u
-XTL1  tlcopy  IBTL    VDD     VDD  sg13_hv_pmos w=2u   l=4u    as=1p   ad=1p   ps=5u pd=5u
+XTL0  IBTL    IBTL    VDD     VDD  sg13_hv_pmos w=3u   l=4u    as=1.5p ad=1.5p ps=7u pd=7u
+XTL1  tlcopy  IBTL    VDD     VDD  sg13_hv_pmos w=3u   l=4u    as=1.5p ad=1.5p ps=7u pd=7u
 XTLI  tlcopy  I_TL    INB     VSS  sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
 XTLV  tlcopy  tlb     VCMI    VSS  sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
 .ends integrator_core

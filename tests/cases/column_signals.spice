@@ -41,10 +41,12 @@ VPD  pd   0 pwl(0 1.7 {t1 + 25u} 1.7 {t1 + 25.2u} 1.603)
 * integrator inputs around VCMI
 .subckt rigcolumn ina
 VCMI vcmi 0 0.9
-VINB inb 0 pwl(0 0.9 {t1 + 22u} 0.9 {t1 + 22.1u} {0.9 + inb_peak} {t1 + 23u} {0.9 + inb_dip} {t1 + 24u} 0.9)
+VINB inb 0 pwl(0 0.9 {t1 + 25.7u} 0.9 {t1 + 25.8u} {0.9 + inb_peak} {t1 + 25.9u} 0.9 {t1 + 27.2u} 0.9 {t1 + 27.3u} {0.9 + inb_dip} {t1 + 27.4u} 0.9)
 .ends rigcolumn
 XCOL ina rigcolumn
-VINA ina 0 pwl(0 0.9 {t1 + 21u} 0.9 {t1 + 21.1u} {0.9 + ina_peak} {t1 + 21.5u} {0.9 + ina_dip} {t1 + 22u} 0.9)
+* a spike outside every window, which the excursion must ignore
+VINA ina 0 pwl(0 0.9 {t1 + 20.4u} 0.9 {t1 + 20.5u} {0.9 + ina_peak} {t1 + 20.6u} 0.9 {t1 + 21.1u} 0.9 {t1 + 21.2u} {0.9 + ina_dip}
++ {t1 + 21.3u} 0.9 {t1 + 22u} 0.9 {t1 + 22.1u} 1.4 {t1 + 22.2u} 0.9)
 
 .tran 20n {t1 + 28.2u}
 .include ../../benches/column_flag_measures.spice

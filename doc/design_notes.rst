@@ -1,0 +1,192 @@
+..
+   ----------------------------------------------------------------------
+   design_notes.rst  Design failures met and their fixes
+   ----------------------------------------------------------------------
+
+=======================
+biolinlog design notes
+=======================
+
+Each note records a failure met while the column was designed, its cause
+and the fix. Figures are from schematic simulations at the corner named.
+
+1. Whole-column testbench
+=========================
+
+1.1 Operating point of the whole column
+---------------------------------------
+The operating point failed through gmin and source stepping and fell back
+to a transient start, which alone took about 90 s. Latches, cross-coupled
+level shifters and storage gates behind open switches have no unique DC
+solution. Every supply, reference and bias current of the testbench now
+ramps from zero over 200 ns, so the operating point is the trivial one with
+the circuit off, and the column powers up as it does on the chip.
+
+1.2 Clock edges on the analog time grid
+---------------------------------------
+An analog-controlled d_osc clock placed its edges on the analog time grid.
+After a rejected analog step d_cosim reported "XSPICE time is behind vtime"
+and ngspice stopped with "timestep too small". The clock is now a gated
+digital ring (one d_nand with 50 ns delays), so its edges fall on exact
+times.
+
+1.3 Output delay of d_cosim
+---------------------------
+With the default output delay of 1 ns d_cosim shortened accepted analog
+steps to show its outputs, and ngspice then stepped back behind the
+cosimulation's own time. An output delay of 30 ns, longer than the largest
+analog step of 20 ns, lets every output leave directly. Every phase edge is
+30 ns after its clock edge, and the measurement windows allow for it.
+
+1.4 Digital and analog nets with one name
+-----------------------------------------
+The sequencer's digital outputs rstg and selb had the names of the analog
+RSTG and SELB lines at the top of the testbench. ngspice joined them, RSTG
+was driven to VDD through the level shifter's output junction, 0.9 mA
+flowed into the VLOG source, and the power figure came out negative. The
+digital nets now carry the prefix seq_.
+
+1.5 vlnggen and vector ports
+----------------------------
+vlnggen reads the width of a Verilator port from its macro name, and a port
+of 17 to 32 bits has none, so a 20-bit output vector gave no outputs at all.
+The wrapper's output vector is 33 bits wide. d_cosim also takes the nodes of
+a vector from the most significant bit down, which the node lists follow.
+
+1.6 Param measures in a large deck
+----------------------------------
+Every ``.meas ... param='...'`` of the whole-column benches printed
+"failed" after "insertnumber: fails", although the same lines work in a
+small deck. ngspice loses the placeholder of the expression once a deck has
+about 1,500 of them. Derived figures are now computed inside par()
+expressions of find, avg and max measures, and no bench uses a param
+measure.
+
+2. Pixel and flag thresholds
+============================
+
+2.1 Level threshold against the dark offset
+-------------------------------------------
+At the release of the hard reset the reset transistor's gate swing pulls
+the photodiode up by 106 to 117 mV, which appears as 1.1 to 1.2 uA of dark
+offset in I_DR. The photodiode node is also 27.7 fF in all, not the 20 fF of
+the junction alone. A 100 pA pixel therefore reached I_DR of 2.07 uA, at the
+2 uA level threshold, while its slope of 0.22 uA was below the 0.3 uA slope
+threshold, so a more accurate integrator would have flagged it log. IBTL
+was raised to 3 uA, which puts the level crossing near 260 pA, where the
+slope is about 0.55 uA. The release step itself remains, because the reset
+transistor must stay wide to hold the hard reset at ss, -20 C and 3.0 V.
+
+2.2 Log range at the slow, cold corner
+--------------------------------------
+With VLOG 1.65 V below VDD at every corner, the readout transistor nears
+cut-off in the log region at ss and -20 C, and 50 nA and 500 nA give the
+same current (pixel_log, log_step_ua of -0.02 uA). This is open and listed
+in signoff/pending. A VLOG derived from a replica of the reset and readout
+transistors is the planned fix.
+
+2.3 Reset transistor size
+-------------------------
+A 3/0.4 um reset transistor left the photodiode 31 mV above VRST at 500 nA
+at ss, -20 C and 3.0 V, where body effect leaves it about 0.1 V of
+overdrive. It is 12/0.4 um in two fingers.
+
+3. Current conveyor and test mirror
+===================================
+
+3.1 Conveyor loop order
+-----------------------
+With the diode of the translinear pair on the X side the conveyor is a
+saddle point, and its operating point latched at 140 uA or at zero. The
+diode is on the Y side, X drives the mirror input and the mirror feeds the
+Y diode.
+
+3.2 Zero-current state
+----------------------
+At ss, -20 C and 1 uA of bus current the loop started off, with the bus
+above VDD and Z at -2.6 uA. A standing 50 nA sink on the diode gate starts
+it, at a cost of under 1 mV on the bus.
+
+3.3 Overshoot of the Z current
+------------------------------
+With only the mirror input's own 0.2 pF against the 2 pF bus the Z current
+overshot by 64 to 66 %. A 2.4 pF cap_cmim in series with about 2 kOhm of
+rsil on the mirror input brings it to 5 to 10 % at every corner.
+
+3.4 Test mirror glitch
+----------------------
+A replica fed at a tenth of ITEST settled too slowly when ITEST rose from
+zero and threw a 2.8 uA glitch onto the bus. It is fed at a quarter.
+
+4. Current memory
+=================
+
+4.1 Coupling onto the coarse gate
+---------------------------------
+The fall of the memory node from the coarse to the fine phase coupled onto
+the coarse gate and left about 1 uA of coarse error and a parked voltage
+28 mV off. A 0.6 pF cap_cmim on each coarse gate fixes both.
+
+4.2 Floating node between phases
+--------------------------------
+The memory node floated to VDD in the one-period gap between PARK and OUT,
+and each read then dumped about 30 fC (60 to 100 nA). A keeper, enabled by
+a local NOR of SMP, OUT and PARK, holds the node at VCMI in those gaps.
+
+4.3 Fine storage capacitance
+----------------------------
+A 0.73 pF fine storage gate left 19 nA unsettled at 200 ns. It is back to
+about 0.5 pF (gate and an 18 x 18 um cap_cmim), which is at least 0.44 pF at
+the bcs corner.
+
+4.4 Apparent droop
+------------------
+The memory showed 13 to 20 nA of droop over 10 us at 85 C, which scales with
+ngspice's gmin across the open coarse switch. With gmin at 1e-15 it is
+about 0.1 nA. The benches keep the default gmin, so their figures carry up
+to about 5 nA of this artefact.
+
+5. Integrator and comparator
+============================
+
+5.1 Junction areas
+------------------
+Junction areas written in square metres with the micro suffix gave huge
+junctions, the inverters took 1 us to switch, and the integrator never
+integrated. Areas are given in square micrometres with the p suffix.
+
+5.2 Common-mode loop range
+--------------------------
+The sense pairs of the common-mode loop saturated once the swing of each
+side passed their linear range, and V_OD came out 14 % low. Sense devices
+of higher overdrive (2/4 um) and a target near 0.43 VDD fix it.
+
+5.3 Common-mode offset
+----------------------
+Mirror lengths of 1 um, unequal finger widths and an uncascoded load left
+the output common mode 80 to 380 mV off its target. With 2 um mirrors,
+equal fingers and a cascoded load it is within 5 mV.
+
+5.4 Comparator hysteresis and glitch
+------------------------------------
+A NAND SR latch loaded the latch outputs according to its state and gave a
+13 mV offset. Isolating inverters and a NOR latch remove it. With slower
+latch devices both outputs fell below the inverter threshold and FLAG
+pulsed. Low-threshold inverters and 1 um cross pairs fix that.
+
+5.5 Comparator mismatch
+-----------------------
+The comparator's offset sigma was 3.85 mV with 10/2 um inputs. Inputs of
+40/2 um and cross pairs of 8/1 um bring it to 2.40 mV (7.2 mV 3-sigma over
+30 samples at tt).
+
+5.6 Slope decision at 400 pA
+----------------------------
+In the whole column a 400 pA pixel was flagged log. The memories were
+accurate (D delivered 6.847 uA for a stored 6.867 uA, S 5.863 uA for
+5.884 uA), but the integrator lost about 72 mV of V_OD in the comparison.
+The driven input sat 42 to 49 mV above VCMI, because the OTA needs 2I/gm of
+input to deliver the window current, and the charge of that excursion
+landed on the integrator when the hold switch closed. The integrator's
+transconductance is being raised; until then the row mode_flag_400p is
+listed in signoff/pending.

@@ -1,0 +1,64 @@
+#!/usr/bin/env python3
+#----------------------------------------------------------------------
+# cpu_time.py  CPU time of the whole-column runs against budget
+#----------------------------------------------------------------------
+"""Reads the run logs of the whole-column benches of a sign-off run and
+prints each run's analysis time against its budget, as a table for the
+documentation. Exits non-zero when a log is missing its time line."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+BUDGET_S = {"column_flag": 240.0, "column_test": 150.0, "column_switch": 150.0}
+TIME_LINE = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", re.M)
+
+
+def run_seconds(log):
+    """Analysis time that ngspice printed at the end of one run."""
+    found = TIME_LINE.findall(log.read_text(errors="replace"))
+    if len(found) != 1:
+        raise ValueError(f"{log}: {len(found)} analysis time lines, expected one")
+    return float(found[0])
+
+
+def collect(spec_folder):
+    """(bench, point, seconds) of every whole-column run under a spec folder."""
+    rows = []
+    for bench in sorted(BUDGET_S):
+        for log in sorted((spec_folder / bench).glob("*/run.log")):
+            rows.append((bench, log.parent.name, run_seconds(log)))
+    if not rows:
+        raise ValueError(f"{spec_folder}: no whole-column run logs")
+    return rows
+
+
+def table(rows):
+    lines = [".. list-table::", "   :header-rows: 1", "",
+             "   * - Bench", "     - Run", "     - CPU s", "     - Budget s", "     - Within"]
+    for bench, point, seconds in rows:
+        budget = BUDGET_S[bench]
+        lines += [f"   * - {bench}", f"     - {point}", f"     - {seconds:.1f}", f"     - {budget:.0f}",
+                  f"     - {'yes' if seconds <= budget else 'no'}"]
+    total = sum(seconds for _, _, seconds in rows)
+    worst = max(rows, key=lambda row: row[2] / BUDGET_S[row[0]])
+    lines += ["", f"Whole-column runs: {len(rows)}, {total / 60:.1f} CPU-min in all.",
+              f"Nearest to its budget: {worst[0]} {worst[1]} at {worst[2]:.1f} s of {BUDGET_S[worst[0]]:.0f} s."]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("spec_folder", type=Path, help="build/signoff/NAME/spec of a sign-off run")
+    args = parser.parse_args(argv)
+    try:
+        print(table(collect(args.spec_folder)))
+    except ValueError as error:
+        print(f"cpu_time: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,48 @@
+#----------------------------------------------------------------------
+# test_cpu_time.py  Known answers for the CPU time table
+#----------------------------------------------------------------------
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).parent.parent / "scripts"))
+import cpu_time  # noqa: E402
+
+CASES = Path(__file__).parent / "cases" / "cpu_logs"
+
+
+def test_reads_each_run_and_flags_the_one_over_budget():
+    rows = cpu_time.collect(CASES)
+    assert ("column_flag", "tt_iph_5n", 115.5) in rows
+    assert ("column_test", "tt_itest_1u", 88.25) in rows
+    text = cpu_time.table(rows)
+    assert "     - 250.0\n     - 240\n     - no" in text
+    assert "     - 115.5\n     - 240\n     - yes" in text
+    assert "7.6 CPU-min in all" in text
+
+
+def test_worst_is_relative_to_budget_in_either_order(tmp_path):
+    for first, second in ((100.0, 149.0), (149.0, 100.0)):
+        folder = tmp_path / f"{first}"
+        (folder / "column_flag" / "a").mkdir(parents=True)
+        (folder / "column_test" / "b").mkdir(parents=True)
+        (folder / "column_flag" / "a" / "run.log").write_text(f"Total analysis time (seconds) = {first * 1.6}\n")
+        (folder / "column_test" / "b" / "run.log").write_text(f"Total analysis time (seconds) = {second}\n")
+        text = cpu_time.table(cpu_time.collect(folder))
+        expected = "column_flag a" if first > second else "column_test b"
+        assert f"Nearest to its budget: {expected}" in text
+
+
+def test_garbled_log_fails(tmp_path):
+    shutil.copytree(CASES, tmp_path / "logs")
+    (tmp_path / "logs" / "column_test" / "tt_itest_1u" / "run.log").write_text("Total analysis time (seconds) = \n")
+    with pytest.raises(ValueError):
+        cpu_time.collect(tmp_path / "logs")
+    assert cpu_time.main([str(tmp_path / "logs")]) == 1
+
+
+def test_missing_logs_fail(tmp_path):
+    with pytest.raises(ValueError):
+        cpu_time.collect(tmp_path)
