@@ -186,7 +186,26 @@ In the whole column a 400 pA pixel was flagged log. The memories were
 accurate (D delivered 6.847 uA for a stored 6.867 uA, S 5.863 uA for
 5.884 uA), but the integrator lost about 72 mV of V_OD in the comparison.
 The driven input sat 42 to 49 mV above VCMI, because the OTA needs 2I/gm of
-input to deliver the window current, and the charge of that excursion
-landed on the integrator when the hold switch closed. The integrator's
-transconductance is being raised; until then the row mode_flag_400p is
-listed in signoff/pending.
+input to deliver the window current. The held side's output follows the
+output common mode, so each hold that opens or closes moves V_OD by about
+twice the input excursion. The integrator_windows bench reproduces the case
+(slope_error_mv of 107.6 mV at tt).
+
+The tail was doubled to 72 uA with a 240/0.5 um input pair, and the common-
+mode loop now holds the output common mode less the input common mode,
+sensed by a second pair of sense devices that is switched in only while one
+hold is closed. With both inputs floating the input sensing drove them
+100 mV or more below VCMI, which is why it is gated. slope_error_mv is now
+24 to 30 mV and the column flags are right at every corner, 400 pA
+included. The error is still above the 10 mV row, because the output sense
+pairs lose gain at large swing and, at 3.0 V, headroom. Narrower sense pairs
+met the row at tt but gave 68 mV at ss_cold. Level-shifted sense pairs are
+the next attempt. The integrator now draws about 169 uA at tt.
+
+5.7 Input excursion
+-------------------
+The R2 row holds INA and INB within 20 mV of VCMI inside every window. The
+first cut reached 80 to 146 mV over the readout, and the doubled tail about
+40 mV inside the windows at tt. A larger tail costs power that the 0.7 mW
+row does not leave, since the column already draws 0.67 to 0.69 mW at tt.
+The row is listed as unmet.

@@ -38,7 +38,8 @@ The following table lists the findings of the first review.
        and the integrator is held in reset from power-up until its first
        window (rtl/sequencer.sv).
      - column_flag and column_test judge a frame that follows a full-scale
-       test frame. Both benches exist and run at every corner.
+       test frame. Both exist, and every flag and test readout is right at
+       every corner in the recorded CI run.
    * - R2
      - high
      - The held input sank the whole window current through a replica
@@ -46,17 +47,18 @@ The following table lists the findings of the first review.
        inputs driven in Level the input common mode ramped.
      - VCMI is buffered by a flipped-voltage follower, and Level integrates
        D and IBTL in two single-sided windows.
-     - srmem_error with the integrator as load, and the project row
-       input_excursion on column_flag (largest distance of INA or INB from
-       VCMI during the readout, at most 20 mV). Both exist.
+     - srmem_error with the integrator as load (met, 15 nA worst), and
+       the project row input_excursion on column_flag (largest distance of
+       INA or INB from VCMI inside the windows, at most 20 mV). The row is
+       missed at 38 to 46 mV and listed in signoff/pending.
    * - R3
      - high
      - A 60 uA folded cascode could not deliver the 15 uA of a Slope window
        that still carried the CCI bias.
      - The CCI removes its bias at Z. The OTA delivers at least 13 uA per
        side. Power was recounted.
-     - power row at tt and column_flag at 500 nA (dro_ua and the flag) at
-       every corner. Both exist.
+     - power row at tt (met, 0.69 mW) and column_flag at 500 nA (dro_ua
+       and the flag) at every corner. Both exist.
    * - R4
      - high
      - At ss, -20 C and 3.0 V the old VRST of 0.9 V was below the reset
@@ -65,8 +67,8 @@ The following table lists the findings of the first review.
      - VRST is 1.7 V below VDD. The readout transistor is sized for about
        10 uA at that level.
      - Project row reset_error on column_flag.reset_error_mv (at most
-       10 mV) at every corner and light level. It exists. The crossings run
-       is not built yet.
+       10 mV) at every corner and light level. It exists and is met, with
+       9.4 mV at ss_cold and 500 nA. The crossings run is not built yet.
    * - R5
      - high
      - The CCI's translinear loop is positive feedback with a return ratio
@@ -74,7 +76,8 @@ The following table lists the findings of the first review.
        the Z current overshot by 45 %.
      - Compensation on the mirror input node. Stability is shown by the
        overshoot of Z for a 10 % bus step.
-     - cci_step at 1 and 10 uA at every corner. It exists.
+     - cci_step at 1 and 10 uA at every corner. It exists and is met
+       (10.1 % worst).
    * - R6
      - medium
      - A holding memory's node had no DC path and slewed to a rail, so
@@ -104,8 +107,8 @@ The following table lists the findings of the first review.
        comparator offset was worth 300 nA.
      - Single-sided Level windows, and a comparator offset of at most 8 mV
        (3-sigma).
-     - Project row comparator_offset (30 fixed-seed samples at tt) and
-       mode_flag at every corner. Both exist.
+     - Project row comparator_offset (30 fixed-seed samples at tt, 7.2 mV
+       3-sigma) and mode_flag at every corner. Both exist and are met.
    * - R10
      - high
      - A 10 MHz clock with ns edges on analog nodes cost about 34 CPU-min
@@ -145,7 +148,8 @@ was run or checked on the design as it now stands.
        pixel lines and the test mirror's select differ, so D is free when
        the next frame samples.
      - Bench column_switch (pixel frame at 500 nA, then a test frame at
-       1 uA, both judged).
+       1 uA, both judged) with the project rows switch_pixel_flag and
+       switch_test_readout. Both are met at every corner.
    * - S2
      - high
      - A two-point calibration of gain and k turns a 100 nA column offset
@@ -172,5 +176,6 @@ was run or checked on the design as it now stands.
        are flagged log.
      - Project row mode_flag_400p (column_flag at 400 pA must be linear)
        at every corner.
-     - The row exists. The planted stuck-SLOPE logic fault is not built
+     - The row exists and is met at every corner, after the integrator fix
+       of the design notes. The planted stuck-SLOPE logic fault is not built
        yet and is listed in signoff/pending.

@@ -23,12 +23,14 @@ def run_seconds(log):
     return float(found[0])
 
 
-def collect(spec_folder):
-    """(bench, point, seconds) of every whole-column run under a spec folder."""
+def collect(spec_folder, corner=""):
+    """(bench, point, seconds) of every whole-column run under a spec folder, at one corner if given."""
     rows = []
     for bench in sorted(BUDGET_S):
         for log in sorted((spec_folder / bench).glob("*/run.log")):
-            rows.append((bench, log.parent.name, run_seconds(log)))
+            point = log.parent.name
+            if not corner or point == corner or point.startswith(corner + "_"):
+                rows.append((bench, point, run_seconds(log)))
     if not rows:
         raise ValueError(f"{spec_folder}: no whole-column run logs")
     return rows
@@ -51,9 +53,10 @@ def table(rows):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec_folder", type=Path, help="build/signoff/NAME/spec of a sign-off run")
+    parser.add_argument("--corner", default="", help="only the runs of this corner, such as tt")
     args = parser.parse_args(argv)
     try:
-        print(table(collect(args.spec_folder)))
+        print(table(collect(args.spec_folder, args.corner)))
     except ValueError as error:
         print(f"cpu_time: {error}", file=sys.stderr)
         return 1

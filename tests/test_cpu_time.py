@@ -46,3 +46,14 @@ def test_garbled_log_fails(tmp_path):
 def test_missing_logs_fail(tmp_path):
     with pytest.raises(ValueError):
         cpu_time.collect(tmp_path)
+
+
+def test_corner_filter_keeps_only_that_corner(tmp_path):
+    for bench, point in (("column_flag", "tt_iph_5n"), ("column_flag", "ss_cold_iph_5n"), ("column_switch", "tt"),
+                         ("column_switch", "ttx")):
+        (tmp_path / bench / point).mkdir(parents=True)
+        (tmp_path / bench / point / "run.log").write_text("Total analysis time (seconds) = 60\n")
+    rows = cpu_time.collect(tmp_path, "tt")
+    assert [row[1] for row in rows] == ["tt_iph_5n", "tt"]
+    with pytest.raises(ValueError):
+        cpu_time.collect(tmp_path, "ff_hot")

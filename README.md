@@ -27,10 +27,40 @@ decisions from which the sequencer sets the mode flag.
 ## Results
 
 The table gives the main figures of the first cut. Every figure is from the
-schematic (transistors), none from a layout or the model. They were made by
-the sign-off run named below the table.
+schematic (transistors), none from a layout or the model, and all were made
+by one run of `.ci/run` in a clean clone of commit 7f43f8a (`signoff run
+signoff/biolinlog.toml`, corners tt, ss_cold and ff_hot). The whole-column
+figures come from transient runs of the complete column with the
+SystemVerilog sequencer in d_cosim.
 
-RESULTS_TABLE
+| Figure | Limit | Worst figure (where) | State |
+|---|---|---|---|
+| Mode flag at 10 pA, 100 pA, 5 nA, 500 nA | correct | correct at every corner | met |
+| Power per column at tt | at most 0.7 mW | 0.690 mW (10 pA) | met |
+| Delta-reset output at 500 nA, tt | 8 to 12 uA | 9.43 uA | met |
+| Test-mode readout error, ITEST 1 and 9 uA | at most 5 % FS | 0.10 % FS (ss_cold, 9 uA) | met |
+| Column offset, 3-sigma of 30 samples at tt | within 200 nA | 20.5 nA | met (memory not yet extracted) |
+| Memory error at 10 uA, 1 us phases | at most 100 nA | 15.2 nA (ff_hot) | met (memory not yet extracted) |
+| Memory pattern of five currents | at most 100 nA | 23.6 nA (ff_hot) | met |
+| Column-bus voltage from VY, 0 to 10 uA | at most 30 mV | 3.8 mV (ff_hot) | met |
+| CCI overshoot for a 10 % bus step | at most 20 % | 10.1 % (ff_hot, 1 uA) | met |
+| Integrator differential phase margin | at least 55 deg | 75.2 deg (ss_cold) | met |
+| Integrator common-mode phase margin | at least 45 deg | 76.9 deg (ff_hot) | met |
+| Integrator start-up | at most 10 us | 0.39 us (ss_cold) | met |
+| Photodiode against VRST after reset | at most 10 mV | 9.38 mV (ss_cold, 500 nA) | met |
+| Mode flag at 400 pA (linear) | correct | correct at every corner | met |
+| Production flag test, ITEST 1 and 9 uA | correct | correct at every corner | met |
+| Pixel frame then test frame: flag, readout | correct, 5 % FS | correct, 0.09 % FS (ff_hot) | met |
+| Comparator offset, 3-sigma of 30 samples at tt | within 8 mV | 7.24 mV | met |
+| Integrator inputs from VCMI inside the windows | at most 20 mV | 46.0 mV (ss_cold, 10 pA) | missed, open |
+| Slope comparison error of the integrator | at most 10 mV | 29.9 mV (ss_cold) | missed, open |
+| Smallest decade step of the log range | at least 0.2 uA | -0.02 uA (ss_cold) | missed, open |
+| Linearity after calibration, model agreement, dynamic range | 1 % FS, 3 % FS, 90 dB | | model not built |
+| Sequencer bench, reset test, routing and slack | | | not built |
+
+Every open item and its reason is in `signoff/pending`. The memory pair is
+not drawn yet, so the rows that the specification judges on its extracted
+layout are shown on the schematic.
 
 ## Use
 
