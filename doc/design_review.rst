@@ -36,7 +36,7 @@ The following table lists the findings of the first review.
        path at power-up.
      - Every window starts with a one-period reset and a one-period gap,
        and the integrator is held in reset from power-up until its first
-       window (rtl/sequencer.sv).
+       window, all in the sequencer.
      - column_flag and column_test judge a frame that follows a full-scale
        test frame. Both exist, and every flag and test readout is right at
        every corner in the recorded CI run.
@@ -115,8 +115,9 @@ The following table lists the findings of the first review.
        for one frame.
      - The clock stays in the event domain, and only phase lines reach
        analog nodes. The comparator is clocked twice a frame.
-     - CPU time of each whole-column run, recorded in doc/cpu_time.rst
-       from the run logs, with the CPU time of the whole CI run.
+     - CPU time of each whole-column run, taken from the run logs and
+       recorded in the CPU time record of the documentation with the CPU
+       time of the whole CI run (101 CPU-min, 13 min on 8 cores).
    * - R11
      - low
      - Pixel kTC and memory sampling noise add to about 12.5 nA, above a

@@ -2,7 +2,6 @@
 # test_column_measures.py  Known answers for the whole-column measures
 #----------------------------------------------------------------------
 import re
-import shutil
 import subprocess
 import tempfile
 from pathlib import Path
@@ -32,9 +31,6 @@ def simulate(folder, text):
     deck.write_text(text)
     (folder / "benches").symlink_to(CASES.parent.parent / "benches")
     return subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True, timeout=120)
-
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="never skipped in CI: .ci/run checks ngspice first")
 
 
 def test_flag_follows_mode_and_expectation(tmp_path):
