@@ -72,9 +72,11 @@ the photodiode up by 106 to 117 mV, which appears as 1.1 to 1.2 uA of dark
 offset in I_DR. The photodiode node is also 27.7 fF in all, not the 20 fF of
 the junction alone. A 100 pA pixel therefore reached I_DR of 2.07 uA, at the
 2 uA level threshold, while its slope of 0.22 uA was below the 0.3 uA slope
-threshold, so a more accurate integrator would have flagged it log. IBTL
-was raised to 3 uA, which puts the level crossing near 260 pA, where the
-slope is about 0.55 uA. The release step itself remains, because the reset
+threshold, so its flag rested on the integrator's error. IBTL was raised to
+3 uA. By hand, with 10 uA/V of readout gain and the 1.1 uA offset, that
+puts the level crossing near 260 pA, where the slope is about 0.55 uA. Only
+100 pA and 400 pA were simulated near it, and both are flagged linear at
+every corner. The release step itself remains, because the reset
 transistor must stay wide to hold the hard reset at ss, -20 C and 3.0 V.
 
 2.2 Log range at the slow, cold corner
