@@ -8,7 +8,10 @@ biolinlog design notes
 =======================
 
 Each note records a failure met while the column was designed, its cause
-and the fix. Figures are from schematic simulations at the corner named.
+and the fix. Every figure is from the schematic. Figures of the design as it
+now stands come from the recorded run of .ci/run on commit 7f43f8a. Figures
+of a failure before its fix come from single-bench runs with ``signoff sim``
+at the corner named, made while designing, which CI does not repeat.
 
 1. Whole-column testbench
 =========================

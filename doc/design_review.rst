@@ -12,7 +12,9 @@ reviewers who had only the requirements and the plan, and again later from
 a reading of the plan alone. Each finding below was shown with a failing
 case. The table gives the case, its severity, the fix taken into the
 design, and the test or run that covers it. The last column says whether
-that test exists in the project now and what it showed.
+that test exists in the project now and what it showed. Figures in that
+column are from the schematic, in the recorded run of .ci/run on commit
+7f43f8a.
 
 1. Findings of the first review
 ===============================
