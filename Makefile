@@ -31,7 +31,7 @@ test: seq
 
 # whole-column pixel frame at tt for the four light levels
 column: seq
-	$(SIGNOFF) sim $(CONFIG) column_flag --corner tt --at iph=10p,100p,5n,500n
+	$(PYTHON) scripts/column_table.py --config $(CONFIG) --corner tt
 
 signoff: seq
 	$(SIGNOFF) run $(CONFIG)

@@ -6,6 +6,7 @@
 * of this size (ngspice loses the placeholder of its expression).
 
 * mode flag, one period after the level latch
+.meas tran log_flag find par('v(mode_a) > vdig / 2') at={t1 + 27.9u}
 .meas tran flag_ok  find par('1 - abs((v(mode_a) > vdig / 2) - expect_log)') at={t1 + 27.9u}
 
 * power over the frame, every supply and reference

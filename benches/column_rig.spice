@@ -9,6 +9,7 @@
 .include ../cells/integrator.spice
 .include ../cells/comparator.spice
 .include ../cells/lvshift.spice
+.include ../cells/dnshift.spice
 
 * ---------------------------------------------------------------- plan
 * Frame 1 starts at the first rising clock edge, 100 ns after the reset
@@ -48,11 +49,14 @@ RBTS  ibts  0 100Meg
 RBTL  ibtl  0 100Meg
 
 * ---------------------------------------------------------------- pixel and test current
-* Frame 1 is a full-scale test frame; frame 2 takes iph or itest.
+* Frame 1 is a test frame at 10 uA, odd, so it also checks memory S.
+* Frame 2 takes iph or itest.
 XPIX  vdd pd rstg vrst selb bus pixel
 IPH   vdd pd pwl(0 0 50n 0 250n {iph})
 CBUS  bus 0 2p
-IITEST itest 0 pwl(0 0 50n 0 250n 10u {tswitch} 10u {tswitch + 10n} {itest})
+* ITEST changes 5 us into frame 2, after the last mirror use of frame 1
+* (its reset slot ends 25.2 us into frame 1) and before the first of frame 2.
+IITEST itest 0 pwl(0 0 50n 0 250n 10u {t1 + 5u} 10u {t1 + 5u + 10n} {itest})
 CITEST itest 0 1p
 
 * ---------------------------------------------------------------- column
@@ -74,8 +78,13 @@ VRSTN rstn_a 0 pwl(0 0 0.4u 0 0.402u {vdig})
 VTEST test_a 0 pwl(0 {test1 * vdig} {tswitch} {test1 * vdig} {tswitch + 2n} {test2 * vdig})
 AIN   [rstn_a test_a] [rstn test] digital_in
 .model digital_in adc_bridge in_low={vdig / 2} in_high={vdig / 2} rise_delay=1n fall_delay=1n
+* FLAG arrives at VDIG levels and loads the sequencer like the input of a
+* unit inverter of the kit's standard cells (sg13g2_inv_1 sizes).
+XLDN flag_l flag 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XLDP flag_l flag vdig vdig sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+CWFL flag 0 20f
 AFLAG [flag] [flag_d] flag_in
-.model flag_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1n fall_delay=1n
+.model flag_in adc_bridge in_low={vdig / 2} in_high={vdig / 2} rise_delay=1n fall_delay=1n
 
 * d_cosim takes vector bits from the most significant down
 ASEQ [flag_d test rstn clk]

@@ -11,7 +11,10 @@ XMIR   VDD VSS VY ITEST TSELB BUS testmirror
 XCCI   VDD VSS BUS VY Z IBCCI cci
 XMEM   VDD VSS Z INB Z DRO VCMI IBJ S_SMP S_CO S_FI S_OUT S_PARK D_SMP D_CO D_FI D_OUT D_PARK srmem_pair
 XINT   VDD VSS INA INB OUTP OUTN VCMI IBOTA IBTS IBTL I_RST I_HA I_HB I_TS I_TL integrator
-XCMP   VDD VSS OUTP OUTN LATCH FLAG comparator
+XCMP   VDD VSS OUTP OUTN LATCH FLAGH comparator
+
+* flag down to the sequencer's supply
+XDSH   VDIG VSS FLAGH FLAG dnshift
 
 * phase level shifters
 * The reset gate swings between 0 and VLOG, so its shifter runs from VLOG.
@@ -55,6 +58,7 @@ CWIHB  I_HB   VSS 50f
 CWITS  I_TS   VSS 50f
 CWITL  I_TL   VSS 50f
 CWLAT  LATCH  VSS 50f
+CWFLAG FLAGH  VSS 50f
 CWZ    Z      VSS 100f
 CWINA  INA    VSS 50f
 CWINB  INB    VSS 50f

@@ -45,6 +45,9 @@ module sequencer (
     logic       test_next;
     logic       primed;
     logic       primed_next;
+    logic       odd;
+    logic       odd_next;
+    logic       check_s_next;
     logic       slope_big;
 
     // Frame counter
@@ -59,19 +62,26 @@ module sequencer (
             started <= 1'b1;
         end
 
-    // Mode and readout taken at each frame start
+    // Mode, readout and frame parity taken at each frame start
+    // Odd test frames, the first after reset among them, check memory S:
+    // the mirror also feeds sample 2, so S stores ITEST and the delta-reset
+    // output is ITEST less the copy of S.
     always_comb begin
-        test_next   = (next == 9'd0) ? test_en : test;
-        primed_next = (next == 9'd0) ? started : primed;
+        test_next    = (next == 9'd0) ? test_en : test;
+        primed_next  = (next == 9'd0) ? started : primed;
+        odd_next     = (next == 9'd0) ? !odd : odd;
+        check_s_next = test_next && odd_next;
     end
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             test   <= 1'b0;
             primed <= 1'b0;
+            odd    <= 1'b0;
         end else begin
             test   <= test_next;
             primed <= primed_next;
+            odd    <= odd_next;
         end
 
     // A window of this frame
@@ -167,7 +177,8 @@ module sequencer (
             rstg  <= !test_next && spans(next, 0, RESET);
             selb  <= test_next || !(spans(next, SAMPLE1, SAMPLE1 + 23) || spans(next, SAMPLE2, SAMPLE2 + 23)
                                     || spans(next, RESTORE, RESTORE + 24));
-            tselb <= !(test_next && spans(next, RESTORE, RESTORE + 24));
+            tselb <= !(test_next && spans(next, RESTORE, RESTORE + 24)
+                       || check_s_next && spans(next, SAMPLE2, SAMPLE2 + 23));
 
             // Memory S: sample 2, then back into Z while D restores
             s_smp  <= s_smp_use(next);
