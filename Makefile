@@ -33,6 +33,10 @@ test: seq
 column: seq
 	$(PYTHON) scripts/column_table.py --config $(CONFIG) --corner tt
 
+# each block's shortest bench at the corner crossings, outside CI
+crossings: seq
+	$(PYTHON) scripts/crossings.py
+
 signoff: seq
 	$(SIGNOFF) run $(CONFIG)
 

@@ -9,10 +9,12 @@
 *----------------------------------------------------------------------
 
 * input and output, below 0.1 V of overdrive at 10 uA
-XMI    A1    ITEST VDD   VDD  sg13_hv_pmos  w=80u  l=2u   ng=8
-+      as=18.2p  ad=15.2p  ps=104u   pd=83u
-XMO    B1    ITEST VDD   VDD  sg13_hv_pmos  w=80u  l=2u   ng=8
-+      as=18.2p  ad=15.2p  ps=104u   pd=83u
+* 1250 um2 each, so the gain spread that ITEST calibration leaves in a
+* pixel reading stays within 1 % (3 sigma). 160 um2 gave 2.2 %.
+XMI    A1    ITEST VDD   VDD  sg13_hv_pmos  w=250u l=5u   ng=10
++      as=55p    ad=47.5p  ps=304.4u pd=253.8u
+XMO    B1    ITEST VDD   VDD  sg13_hv_pmos  w=250u l=5u   ng=10
++      as=55p    ad=47.5p  ps=304.4u pd=253.8u
 
 * output select and its always-on copy in the input leg
 XMSW   BUS   TSELB B1    VDD  sg13_hv_pmos  w=4u   l=0.4u ng=1
@@ -37,8 +39,8 @@ XMR    VC    VC    VY    VDD  sg13_hv_pmos  w=2u   l=1u   ng=1
 +      as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 
 * quarter-current copy for the replica
-XMO2   NR    ITEST VDD   VDD  sg13_hv_pmos  w=20u  l=2u   ng=2
-+      as=6.8p   ad=3.8p   ps=41.4u  pd=20.8u
+XMO2   NR    ITEST VDD   VDD  sg13_hv_pmos  w=62.5u l=5u  ng=5
++      as=13.75p ad=13.75p ps=77.2u  pd=77.2u
 XMN1   NR    NR    VSS   VSS  sg13_hv_nmos  w=2u   l=2u   ng=1
 +      as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 XMN2   VC    NR    VSS   VSS  sg13_hv_nmos  w=2u   l=2u   ng=1

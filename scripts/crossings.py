@@ -1,0 +1,116 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# crossings.py  Shortest bench of each block at the corner crossings
+# ----------------------------------------------------------------------
+"""Shortest bench of each block at the corner crossings."""
+import argparse
+import datetime
+import subprocess
+import sys
+
+CONFIG = "crossings/crossings.toml"
+CORNERS = ["ss_hot_3v0", "ff_cold_3v6", "ff_hot_3v0", "ss_cold_bcs", "ff_hot_wcs"]
+
+CORNER_TEXT = {
+    "ss_hot_3v0":  "ss, 3.0 V, 85 C, passives wcs",
+    "ff_cold_3v6": "ff, 3.6 V, -20 C, passives bcs",
+    "ff_hot_3v0":  "ff, 3.0 V, 85 C, passives bcs",
+    "ss_cold_bcs": "ss, 3.0 V, -20 C, passives bcs",
+    "ff_hot_wcs":  "ff, 3.6 V, 85 C, passives wcs",
+}
+
+# block, bench, sweep
+RUNS = [
+    ("pixel",       "pixel_log",          None),
+    ("testmirror",  "testmirror_gain",    None),
+    ("cci",         "cci_bus",            None),
+    ("cci",         "cci_startup",        "ibus=0,1u"),
+    ("srmem_pair",  "srmem_error",        None),
+    ("integrator",  "integrator_loop",    None),
+    ("integrator",  "integrator_startup", None),
+    ("comparator",  "comparator_offset",  None),
+    ("column",      "column_flag",        "iph=10p,500n"),
+]
+
+
+def split_output(text, bench):
+    """Figure lines of the bench and row lines, in the order printed."""
+    figures, rows = [], []
+    for line in text.splitlines():
+        if line.startswith(bench + " "):
+            figures.append(line[len(bench) + 1:])
+        elif line.startswith("row "):
+            rows.append(line[4:])
+    if not figures:
+        raise ValueError("%s printed no figures" % bench)
+    return figures, rows
+
+
+def run(bench, sweep, jobs):
+    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(CORNERS),
+               "--samples", "0", "-j", str(jobs), "--out", "build/crossings/" + bench]
+    if sweep:
+        command += ["--at", sweep]
+    result = subprocess.run(command, capture_output=True, text=True)
+    return " ".join(command), result.stdout + result.stderr
+
+
+def literal(lines):
+    return "\n".join("   " + line for line in lines) if lines else "   (none)"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--jobs", type=int, default=5)
+    parser.add_argument("--output", default="doc/crossings.rst")
+    args = parser.parse_args()
+
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                           capture_output=True, text=True).stdout.strip()
+    if dirty:
+        commit += " with uncommitted changes"
+
+    sections = []
+    failed = 0
+    for block, bench, sweep in RUNS:
+        command, text = run(bench, sweep, args.jobs)
+        try:
+            figures, rows = split_output(text, bench)
+        except ValueError as error:
+            failed += 1
+            figures, rows = ["did not run: %s" % error] + text.splitlines()[-5:], []
+        title = "%s, %s" % (block, bench)
+        sections.append("%s\n%s\n\nRun: ``%s``\n\nFigures (schematic):\n\n::\n\n%s\n\nRows:\n\n::\n\n%s\n"
+                        % (title, "-" * len(title), command, literal(figures), literal(rows)))
+        print("%-12s %-20s %d figure lines, %d rows" % (block, bench, len(figures), len(rows)))
+        sys.stdout.flush()
+
+    corners = "\n".join("   * - %s\n     - %s" % (name, CORNER_TEXT[name]) for name in CORNERS)
+    head = """Corner crossings
+================
+
+This file is written by ``make crossings`` (scripts/crossings.py) and is
+not edited by hand. It was made at commit %s on %s. Each block's shortest
+bench was run once at each crossing below, outside CI, and every figure and
+row verdict that signoff printed is kept here, misses included. The rows are
+judged against the specification's limits.
+
+The following table gives the crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process, supply, temperature and passives
+%s
+
+""" % (commit, datetime.date.today().isoformat(), corners)
+    with open(args.output, "w") as handle:
+        handle.write(head + "\n".join(sections))
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

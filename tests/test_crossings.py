@@ -1,0 +1,31 @@
+# ----------------------------------------------------------------------
+# test_crossings.py  Output split of the crossings record
+# ----------------------------------------------------------------------
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import crossings  # noqa: E402
+
+OUTPUT = """\
+cci_bus ss_hot_3v0: deviation_mv=2.5
+cci_bus_extra ss_hot_3v0: deviation_mv=99
+cci_bus ff_hot_wcs: deviation_mv=31.2
+row bus_voltage, missed on the schematic: 31.2 mV (at most 30) at ff_hot_wcs
+Not a sign-off.
+"""
+
+
+def test_figures_and_rows_in_order():
+    figures, rows = crossings.split_output(OUTPUT, "cci_bus")
+    assert figures == ["ss_hot_3v0: deviation_mv=2.5", "ff_hot_wcs: deviation_mv=31.2"]
+    assert rows == ["bus_voltage, missed on the schematic: 31.2 mV (at most 30) at ff_hot_wcs"]
+
+
+def test_no_figures_fails():
+    with pytest.raises(ValueError):
+        crossings.split_output("row bus_voltage, not measured\n", "cci_bus")
+    with pytest.raises(ValueError):
+        crossings.split_output("", "cci_bus")
