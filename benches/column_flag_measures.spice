@@ -9,6 +9,11 @@
 .meas tran log_flag find par('v(mode_a) > vdig / 2') at={t1 + 27.9u}
 .meas tran flag_ok  find par('1 - abs((v(mode_a) > vdig / 2) - expect_log)') at={t1 + 27.9u}
 
+* integrator output at the two decisions, positive where the comparator
+* sets its flag (slope or level big)
+.meas tran slope_vod_mv find par('1e3 * (v(outp) - v(outn))') at={t1 + 21.5u}
+.meas tran level_vod_mv find par('1e3 * (v(outp) - v(outn))') at={t1 + 26.7u}
+
 * power over the frame, every supply and reference
 .meas tran power_mw avg par('-1e3 * (v(vdd) * i(VDD) + v(vdig) * i(VDIG) + v(vy_s) * i(VYS) + v(vrst_s) * i(VRSTS) + v(vlog_s) * i(VLOGS))')
 + from={t1} to={t1 + frame}

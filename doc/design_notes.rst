@@ -65,6 +65,27 @@ about 1,500 of them. Derived figures are now computed inside par()
 expressions of find, avg and max measures, and no bench uses a param
 measure.
 
+1.7 Full-scale first frame that was not
+---------------------------------------
+The whole-column benches were meant to judge a frame that follows a test
+frame at 10 uA, but ITEST switched to the judged value 15 us after the
+start, before the reset slot of frame 1, so frame 1 read the judged ITEST
+(0 in column_flag) and left the memories almost empty. The fault dated from
+the change that gave test frames the pixel frame's timing. ITEST now
+switches 5 us into frame 2, between the last mirror use of frame 1 and the
+first of frame 2. With memory S holding 10 uA into frame 2, as it does
+after any dark pixel frame, the power read by column_flag at tt and 10 pA
+rose from 0.690 to 0.724 mW (schematic, ``signoff sim`` of column_flag at
+tt, 10 pA). The difference is the stored current parked on VCMI.
+
+1.8 Flag into the sequencer
+---------------------------
+FLAG swung from 0 to VDD into the 1.2 V sequencer, and the testbench's
+bridge switched at VDD/2, above VDIG. No 1.2 V standard cell behaves so. A
+down-shifter (two thick-oxide inverters on VDIG) now drives the sequencer's
+input, the testbench loads it with the input of a unit inverter of the
+kit's standard cells, and the bridge switches at VDIG/2.
+
 2. Pixel and flag thresholds
 ============================
 
@@ -122,6 +143,14 @@ rsil on the mirror input brings it to 5 to 10 % at every corner.
 ----------------------
 A replica fed at a tenth of ITEST settled too slowly when ITEST rose from
 zero and threw a 2.8 uA glitch onto the bus. It is fed at a quarter.
+
+3.5 Test-mirror gain spread
+---------------------------
+Under 30 mismatch samples at tt the test mirror alone read a gain spread of
+2.2 % (3 sigma) at 10 uA with its 80/2 pair (testmirror_gain, schematic).
+ITEST calibration fits each column's gain through this mirror, so its own
+error stays in every calibrated pixel reading. The pair is now 250/5, with
+the same width-to-length ratio and 7.8 times the area, and reads 0.83 %.
 
 4. Current memory
 =================
