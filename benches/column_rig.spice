@@ -20,32 +20,19 @@
 .param tswitch = 15u
 
 * ---------------------------------------------------------------- supplies and references
-.param vrst = {vdd - 1.7}
-.param vlog = {vdd - 1.7}
-.param vy   = {vdd - 0.25}
-
 * Every supply, reference and bias ramps up from zero, as at power-up,
 * so the operating point is the trivial one with the circuit off.
 VDD   vdd    0 pwl(0 0 50n 0 250n {vdd})
 VDIG  vdig   0 pwl(0 0 50n 0 250n {vdig})
-VRSTS vrst_s 0 pwl(0 0 50n 0 250n {vrst})
-RRST  vrst_s vrst 100
-VLOGS vlog_s 0 pwl(0 0 50n 0 250n {vlog})
-RLOG  vlog_s vlog 100
-VYS   vy_s   0 pwl(0 0 50n 0 250n {vy})
-RY    vy_s   vy 100
+.include references.spice
 
 * ---------------------------------------------------------------- bias currents
 IBCCI vdd  ibcci pwl(0 0 50n 0 250n 2.5u)
 IBJ   vdd  ibj   pwl(0 0 50n 0 250n 3u)
 IBOTA vdd  ibota pwl(0 0 50n 0 250n {ibota})
-IBTS  ibts 0     pwl(0 0 50n 0 250n 0.3u)
-IBTL  ibtl 0     pwl(0 0 50n 0 250n 3u)
 RBCCI ibcci 0 100Meg
 RBJ   ibj   0 100Meg
 RBOTA ibota 0 100Meg
-RBTS  ibts  0 100Meg
-RBTL  ibtl  0 100Meg
 
 * ---------------------------------------------------------------- pixel and test current
 * Frame 1 is a full-scale test frame; frame 2 takes iph or itest.

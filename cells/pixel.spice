@@ -7,11 +7,17 @@
 * photodiode, 20 fF at 1.7 V reverse bias
 XD1  PD   VDD   dpantenna     w=5.9u l=5.9u
 
+* PD capacitance trim, top plate on PD
+* Sets the knee near 1 nA and divides the release charge down.
+XC1  PD   VDD   cap_cmim      w=2.5u l=2.5u
+
 * reset, hard at RSTG = 0 and logarithmic at RSTG = VLOG
-* Sized to hold PD within 10 mV of VRST at 500 nA at ss, -20 C, 3.0 V,
-* where body effect leaves M1 only about 0.1 V of overdrive.
-XM1  PD   RSTG  VRST  VDD  sg13_hv_pmos  w=12u  l=0.4u ng=2
-+    as=4.08p  ad=2.28p  ps=25.4u  pd=12.8u
+* M1 sits in its own n-well tied to PD. Without body effect it holds PD
+* within 10 mV of VRST at 500 nA at ss, -20 C, 3.0 V at a twelfth of the
+* width that a VDD well needs, and its release charge shrinks with it.
+* The well's junction to the substrate is not modelled and only adds to PD.
+XM1  PD   RSTG  VRST  PD   sg13_hv_pmos  w=1u   l=0.4u ng=1
++    as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 
 * readout in triode, 10 uA at |VGS| = 1.7 V with 0.25 V across
 XM2  MID  PD    VDD   VDD  sg13_hv_pmos  w=1.1u l=1u   ng=1

@@ -1,0 +1,33 @@
+*----------------------------------------------------------------------
+* references.spice  Bench references of the column and pixel
+*----------------------------------------------------------------------
+.include ../cells/vlogref.spice
+
+* ---------------------------------------------------------------- values
+.param vrst   = {vdd - 1.7}
+.param vy     = {vdd - 0.25}
+.param ilog_a = 1u
+.param ibts_a = 0.3u
+.param ibtl_a = 3u
+
+* ---------------------------------------------------------------- voltages
+* Every reference ramps up from zero with the supply, as at power-up.
+VRSTS vrst_s 0 pwl(0 0 50n 0 250n {vrst})
+RRST  vrst_s vrst 100
+VYS   vy_s   0 pwl(0 0 50n 0 250n {vy})
+RY    vy_s   vy   100
+
+* VLOG comes from the pixel replica, which has its own feed at the VDD
+* level so that the power figures count its draw.
+VLOGS vlog_s 0 pwl(0 0 50n 0 250n {vdd})
+RLOG  vlog_s vlog_vdd 100
+XVLOG vlog_vdd 0 vlog vlogref
+
+* ---------------------------------------------------------------- currents
+* Each is pulled out of its pin.
+ILOG  vlog 0 pwl(0 0 50n 0 250n {ilog_a})
+RBLOG vlog 0 100Meg
+IBTS  ibts 0 pwl(0 0 50n 0 250n {ibts_a})
+RBTS  ibts 0 100Meg
+IBTL  ibtl 0 pwl(0 0 50n 0 250n {ibtl_a})
+RBTL  ibtl 0 100Meg
