@@ -7,15 +7,15 @@
 * photodiode, 20 fF at 1.7 V reverse bias
 XD1  PD   VDD   dpantenna     w=5.9u l=5.9u
 
-* PD capacitance trim, top plate on PD
-* Sets the knee near 1 nA and divides the release charge down.
+* PD trim, top plate on PD, about 10 fF for a knee near 1 nA
 XC1  PD   VDD   cap_cmim      w=2.5u l=2.5u
 
 * reset, hard at RSTG = 0 and logarithmic at RSTG = VLOG
-* M1 sits in its own n-well tied to PD. Without body effect it holds PD
-* within 10 mV of VRST at 500 nA at ss, -20 C, 3.0 V at a twelfth of the
-* width that a VDD well needs, and its release charge shrinks with it.
-* The well's junction to the substrate is not modelled and only adds to PD.
+* M1 sits in its own n-well tied to PD. Free of body effect, it holds PD
+* within 10 mV of VRST at 500 nA at ss, -20 C, 3.0 V with a twelfth of
+* the width that a VDD well needs, and its release charge shrinks with it.
+* The kit has no model of the well's junction to the substrate, which
+* only adds to the PD capacitance and is left out.
 XM1  PD   RSTG  VRST  PD   sg13_hv_pmos  w=1u   l=0.4u ng=1
 +    as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 
