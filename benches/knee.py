@@ -21,8 +21,8 @@ from pathlib import Path
 import numpy as np
 
 LOG_FILE = "run.log"
-LEVELS = ("10p", "30p", "100p", "200p", "300p", "400p", "1n", "3n",
-          "10n", "30n", "100n", "300n", "500n")
+LEVELS = ("10p", "30p", "100p", "200p", "300p", "400p", "500p", "700p",
+          "1n", "3n", "10n", "30n", "100n", "300n", "500n")
 LINEAR_TOP = 400e-12
 LOG_BOTTOM = 10e-9
 MINIMUM_POINTS = 3

@@ -72,7 +72,7 @@ RY6     vy_s vy6 100
 XCCI6   vdd 0 x6 vy6 z6 ibcci6 cci
 XLOAD6  z6 z6 vdd vdd sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
-IPH7    vdd pd7 pwl(0 0 50n 0 250n 1n)
+IPH7    vdd pd7 pwl(0 0 50n 0 250n 500p)
 XPIX7   vdd pd7 rstg vrst selb bus7 pixel
 VBUS7   bus7 x7 0
 CBUS7   x7 0 2p
@@ -82,7 +82,7 @@ RY7     vy_s vy7 100
 XCCI7   vdd 0 x7 vy7 z7 ibcci7 cci
 XLOAD7  z7 z7 vdd vdd sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
-IPH8    vdd pd8 pwl(0 0 50n 0 250n 3n)
+IPH8    vdd pd8 pwl(0 0 50n 0 250n 700p)
 XPIX8   vdd pd8 rstg vrst selb bus8 pixel
 VBUS8   bus8 x8 0
 CBUS8   x8 0 2p
@@ -92,7 +92,7 @@ RY8     vy_s vy8 100
 XCCI8   vdd 0 x8 vy8 z8 ibcci8 cci
 XLOAD8  z8 z8 vdd vdd sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
-IPH9    vdd pd9 pwl(0 0 50n 0 250n 10n)
+IPH9    vdd pd9 pwl(0 0 50n 0 250n 1n)
 XPIX9   vdd pd9 rstg vrst selb bus9 pixel
 VBUS9   bus9 x9 0
 CBUS9   x9 0 2p
@@ -102,7 +102,7 @@ RY9     vy_s vy9 100
 XCCI9   vdd 0 x9 vy9 z9 ibcci9 cci
 XLOAD9  z9 z9 vdd vdd sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
-IPH10   vdd pd10 pwl(0 0 50n 0 250n 30n)
+IPH10   vdd pd10 pwl(0 0 50n 0 250n 3n)
 XPIX10  vdd pd10 rstg vrst selb bus10 pixel
 VBUS10  bus10 x10 0
 CBUS10  x10 0 2p
@@ -112,7 +112,7 @@ RY10    vy_s vy10 100
 XCCI10  vdd 0 x10 vy10 z10 ibcci10 cci
 XLOAD10 z10 z10 vdd vdd sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
-IPH11   vdd pd11 pwl(0 0 50n 0 250n 100n)
+IPH11   vdd pd11 pwl(0 0 50n 0 250n 10n)
 XPIX11  vdd pd11 rstg vrst selb bus11 pixel
 VBUS11  bus11 x11 0
 CBUS11  x11 0 2p
@@ -122,7 +122,7 @@ RY11    vy_s vy11 100
 XCCI11  vdd 0 x11 vy11 z11 ibcci11 cci
 XLOAD11 z11 z11 vdd vdd sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
-IPH12   vdd pd12 pwl(0 0 50n 0 250n 300n)
+IPH12   vdd pd12 pwl(0 0 50n 0 250n 30n)
 XPIX12  vdd pd12 rstg vrst selb bus12 pixel
 VBUS12  bus12 x12 0
 CBUS12  x12 0 2p
@@ -132,7 +132,7 @@ RY12    vy_s vy12 100
 XCCI12  vdd 0 x12 vy12 z12 ibcci12 cci
 XLOAD12 z12 z12 vdd vdd sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
-IPH13   vdd pd13 pwl(0 0 50n 0 250n 500n)
+IPH13   vdd pd13 pwl(0 0 50n 0 250n 100n)
 XPIX13  vdd pd13 rstg vrst selb bus13 pixel
 VBUS13  bus13 x13 0
 CBUS13  x13 0 2p
@@ -142,9 +142,29 @@ RY13    vy_s vy13 100
 XCCI13  vdd 0 x13 vy13 z13 ibcci13 cci
 XLOAD13 z13 z13 vdd vdd sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
+IPH14   vdd pd14 pwl(0 0 50n 0 250n 300n)
+XPIX14  vdd pd14 rstg vrst selb bus14 pixel
+VBUS14  bus14 x14 0
+CBUS14  x14 0 2p
+IBCCI14 vdd ibcci14 pwl(0 0 50n 0 250n 2.5u)
+RBCCI14 ibcci14 0 100Meg
+RY14    vy_s vy14 100
+XCCI14  vdd 0 x14 vy14 z14 ibcci14 cci
+XLOAD14 z14 z14 vdd vdd sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+
+IPH15   vdd pd15 pwl(0 0 50n 0 250n 500n)
+XPIX15  vdd pd15 rstg vrst selb bus15 pixel
+VBUS15  bus15 x15 0
+CBUS15  x15 0 2p
+IBCCI15 vdd ibcci15 pwl(0 0 50n 0 250n 2.5u)
+RBCCI15 ibcci15 0 100Meg
+RY15    vy_s vy15 100
+XCCI15  vdd 0 x15 vy15 z15 ibcci15 cci
+XLOAD15 z15 z15 vdd vdd sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+
 * ---------------------------------------------------------------- measures
-.save v(vrst) v(pd1) v(pd2) v(pd3) v(pd4) v(pd5) v(pd6) v(pd7) v(pd8) v(pd9) v(pd10) v(pd11) v(pd12) v(pd13)
-.save i(VBUS1) i(VBUS2) i(VBUS3) i(VBUS4) i(VBUS5) i(VBUS6) i(VBUS7) i(VBUS8) i(VBUS9) i(VBUS10) i(VBUS11) i(VBUS12) i(VBUS13)
+.save v(vrst) v(pd1) v(pd2) v(pd3) v(pd4) v(pd5) v(pd6) v(pd7) v(pd8) v(pd9) v(pd10) v(pd11) v(pd12) v(pd13) v(pd14) v(pd15)
+.save i(VBUS1) i(VBUS2) i(VBUS3) i(VBUS4) i(VBUS5) i(VBUS6) i(VBUS7) i(VBUS8) i(VBUS9) i(VBUS10) i(VBUS11) i(VBUS12) i(VBUS13) i(VBUS14) i(VBUS15)
 .tran 5n {tend}
 
 * delta-reset output, I_R at the end of the reset slot less I_S at the
@@ -169,28 +189,34 @@ XLOAD13 z13 z13 vdd vdd sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.7u pd=16.
 .meas tran idr_400p_ua param='1e6 * (ir6 - is6)'
 .meas tran is7  avg i(VBUS7) from={t0 + 19.8u} to={t0 + 19.98u}
 .meas tran ir7  avg i(VBUS7) from={t0 + 24.98u} to={t0 + 25.16u}
-.meas tran idr_1n_ua param='1e6 * (ir7 - is7)'
+.meas tran idr_500p_ua param='1e6 * (ir7 - is7)'
 .meas tran is8  avg i(VBUS8) from={t0 + 19.8u} to={t0 + 19.98u}
 .meas tran ir8  avg i(VBUS8) from={t0 + 24.98u} to={t0 + 25.16u}
-.meas tran idr_3n_ua param='1e6 * (ir8 - is8)'
+.meas tran idr_700p_ua param='1e6 * (ir8 - is8)'
 .meas tran is9  avg i(VBUS9) from={t0 + 19.8u} to={t0 + 19.98u}
 .meas tran ir9  avg i(VBUS9) from={t0 + 24.98u} to={t0 + 25.16u}
-.meas tran idr_10n_ua param='1e6 * (ir9 - is9)'
+.meas tran idr_1n_ua param='1e6 * (ir9 - is9)'
 .meas tran is10 avg i(VBUS10) from={t0 + 19.8u} to={t0 + 19.98u}
 .meas tran ir10 avg i(VBUS10) from={t0 + 24.98u} to={t0 + 25.16u}
-.meas tran idr_30n_ua param='1e6 * (ir10 - is10)'
+.meas tran idr_3n_ua param='1e6 * (ir10 - is10)'
 .meas tran is11 avg i(VBUS11) from={t0 + 19.8u} to={t0 + 19.98u}
 .meas tran ir11 avg i(VBUS11) from={t0 + 24.98u} to={t0 + 25.16u}
-.meas tran idr_100n_ua param='1e6 * (ir11 - is11)'
+.meas tran idr_10n_ua param='1e6 * (ir11 - is11)'
 .meas tran is12 avg i(VBUS12) from={t0 + 19.8u} to={t0 + 19.98u}
 .meas tran ir12 avg i(VBUS12) from={t0 + 24.98u} to={t0 + 25.16u}
-.meas tran idr_300n_ua param='1e6 * (ir12 - is12)'
+.meas tran idr_30n_ua param='1e6 * (ir12 - is12)'
 .meas tran is13 avg i(VBUS13) from={t0 + 19.8u} to={t0 + 19.98u}
 .meas tran ir13 avg i(VBUS13) from={t0 + 24.98u} to={t0 + 25.16u}
-.meas tran idr_500n_ua param='1e6 * (ir13 - is13)'
+.meas tran idr_100n_ua param='1e6 * (ir13 - is13)'
+.meas tran is14 avg i(VBUS14) from={t0 + 19.8u} to={t0 + 19.98u}
+.meas tran ir14 avg i(VBUS14) from={t0 + 24.98u} to={t0 + 25.16u}
+.meas tran idr_300n_ua param='1e6 * (ir14 - is14)'
+.meas tran is15 avg i(VBUS15) from={t0 + 19.8u} to={t0 + 19.98u}
+.meas tran ir15 avg i(VBUS15) from={t0 + 24.98u} to={t0 + 25.16u}
+.meas tran idr_500n_ua param='1e6 * (ir15 - is15)'
 
 * PD of the brightest pixel against VRST at the end of the reset slot
-.meas tran reset_error_mv find par('1e3 * abs(v(pd13) - v(vrst))') at={t0 + 25.16u}
+.meas tran reset_error_mv find par('1e3 * abs(v(pd15) - v(vrst))') at={t0 + 25.16u}
 
 * level threshold of the flag, for the crossing
 .meas tran ibtl_ua param='1e6 * ibtl_a'
