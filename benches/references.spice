@@ -8,7 +8,7 @@
 .param vy     = {vdd - 0.25}
 .param ilog_a = 1u
 .param ibts_a = 0.3u
-.param ibtl_a = 3u
+.param ibtl_a = 3.5u
 
 * ---------------------------------------------------------------- voltages
 * Every reference ramps up from zero with the supply, as at power-up.
