@@ -55,11 +55,15 @@ XCCI    VDD 0 BUS Y Z IBCCI cci
 *----------------------------------------------------------------------
 
 * D samples in its coarse phase, and S is parked on VCMI as it is
-* whenever it neither samples nor drives.
+* whenever it neither samples nor drives. The storage gates of S sit
+* behind open switches with no DC path, and the operating point fell back
+* to a transient start until they were given a held sample as their
+* initial condition.
 
 vzsense ZM     Z      0
 XMEM    VDD 0 ZM VCMI ZM VCMI VCMI IBJ
 +       S_SMP S_CO S_FI S_OUT S_PARK D_SMP D_CO D_FI D_OUT D_PARK srmem_pair
+.ic v(xmem.gp_s)={vdd-1.1} v(xmem.gn_s)=0.9
 
 *----------------------------------------------------------------------
 * Static lines
