@@ -115,7 +115,7 @@ echo "z_final_ua = $&iz_ua"
 if outside[final] gt 0
   echo "error: the bus is still outside the band at the end of the run"
 else
-  let settle_us = 1e6 * (last - tend) * (last gt tend)
+  let settle_us = 1e6 * (last - tend) * (last gt tend) + 0
   echo "settle_us = $&settle_us"
 end
 .endc

@@ -8,40 +8,41 @@
 * Bias
 *----------------------------------------------------------------------
 
-* reference diode and PMOS bias, 2.5 uA
+* reference diode and PMOS bias at half the pin current
 XMB0   IBCCI IBCCI VSS   VSS  sg13_hv_nmos  w=4u   l=2u   ng=1
 +      as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-XMB1   PB    IBCCI VSS   VSS  sg13_hv_nmos  w=4u   l=2u   ng=1
-+      as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+XMB1   PB    IBCCI VSS   VSS  sg13_hv_nmos  w=2u   l=2u   ng=1
++      as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 XMPB   PB    PB    VDD   VDD  sg13_hv_pmos  w=32u  l=2u   ng=4
 +      as=8.48p  ad=6.08p  ps=50.1u  pd=33.5u
 
-* NMOS cascode gate, half current
-* The long diode leaves at least 0.33 V across the mirror bottom devices
+* NMOS cascode gate, quarter current
+* The long diode leaves at least 0.36 V across the mirror bottom devices
 * at ss, -20 C and full scale.
 XMPN   VCN   PB    VDD   VDD  sg13_hv_pmos  w=16u  l=2u   ng=2
 +      as=5.44p  ad=3.04p  ps=33.4u  pd=16.8u
-XMNC   VCN   VCN   VSS   VSS  sg13_hv_nmos  w=0.5u l=6u   ng=1
+XMNC   VCN   VCN   VSS   VSS  sg13_hv_nmos  w=0.5u l=12u  ng=1
 +      as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 
-* PMOS cascode gate, half current
+* PMOS cascode gate, quarter current
 * The long diode holds the removal source at 0.35 V or more.
-XMNP   VCP   IBCCI VSS   VSS  sg13_hv_nmos  w=2u   l=2u   ng=1
-+      as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XMPC   VCP   VCP   VDD   VDD  sg13_hv_pmos  w=1u   l=4u   ng=1
+XMNP   VCP   IBCCI VSS   VSS  sg13_hv_nmos  w=1u   l=2u   ng=1
++      as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XMPC   VCP   VCP   VDD   VDD  sg13_hv_pmos  w=1u   l=8u   ng=1
 +      as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 
 *----------------------------------------------------------------------
 * Conveyor core
 *----------------------------------------------------------------------
 
-* bias into X and Y
-* These sources see only the 0.25 V between VDD and the bus, so they run
-* in moderate inversion with a saturation voltage near 0.1 V.
-XMPX   X     PB    VDD   VDD  sg13_hv_pmos  w=32u  l=2u   ng=4
-+      as=8.48p  ad=6.08p  ps=50.1u  pd=33.5u
-XMPY   Y     PB    VDD   VDD  sg13_hv_pmos  w=32u  l=2u   ng=4
-+      as=8.48p  ad=6.08p  ps=50.1u  pd=33.5u
+* bias into X and Y, twice the diode
+* These sources see only the 0.25 V between VDD and the bus. They are
+* wide enough for a saturation voltage of 0.10 V at ss, -20 C and
+* 0.12 V at tt.
+XMPX   X     PB    VDD   VDD  sg13_hv_pmos  w=64u  l=2u   ng=8
++      as=14.56p ad=12.16p ps=83.5u  pd=67.0u
+XMPY   Y     PB    VDD   VDD  sg13_hv_pmos  w=64u  l=2u   ng=8
++      as=14.56p ad=12.16p ps=83.5u  pd=67.0u
 
 * translinear pair, diode on the Y side
 XMX    D1    G     X     VDD  sg13_hv_pmos  w=8u   l=1u   ng=2
@@ -83,8 +84,8 @@ XM5B   N5    D1    VSS   VSS  sg13_hv_nmos  w=12u  l=2u   ng=2
 +      as=4.08p  ad=2.28p  ps=25.4u  pd=12.8u
 
 * bias removal, a copy of the X source held near its drain voltage
-XMPZ   ZP    PB    VDD   VDD  sg13_hv_pmos  w=32u  l=2u   ng=4
-+      as=8.48p  ad=6.08p  ps=50.1u  pd=33.5u
+XMPZ   ZP    PB    VDD   VDD  sg13_hv_pmos  w=64u  l=2u   ng=8
++      as=14.56p ad=12.16p ps=83.5u  pd=67.0u
 XMPZC  Z     VCP   ZP    VDD  sg13_hv_pmos  w=16u  l=1u   ng=2
 +      as=5.44p  ad=3.04p  ps=33.4u  pd=16.8u
 
