@@ -7,7 +7,8 @@
 The deck breaks each loop with a series voltage probe (+ on the load side)
 and a shunt current probe into the driving side, runs one AC analysis with
 each probe, and writes the driving-side voltage v and the probe current i
-of both runs as complex columns: NAME_v1 NAME_i1 NAME_v2 NAME_i2.
+of both runs as complex columns: NAME_v1 NAME_i1 NAME_v2 NAME_i2. It does
+so once for each hold state, into one file per state.
 """
 
 import math
@@ -17,9 +18,10 @@ from pathlib import Path
 
 import numpy as np
 
-LOOPS = {"dm": "pm_deg", "cm": "cm_pm_deg"}
+LOOPS = {"dm": "pm", "cm": "cm_pm"}
 QUANTITIES = ("v1", "i1", "v2", "i2")
-DATA_FILE = "tian.txt"
+STATES = ("free", "hold_a", "hold_b")
+DATA_FILE = "tian_{state}.txt"
 
 
 class TianError(Exception):
@@ -80,15 +82,21 @@ def phase_margin(frequency, gain):
 
 
 def margins(path):
+    """Phase margin of each loop in one state's file, by figure stem."""
     frequency, columns = read_table(path)
     result = {}
-    for loop, figure in LOOPS.items():
+    for loop, stem in LOOPS.items():
         names = [f"{loop}_{quantity}" for quantity in QUANTITIES]
         missing = [name for name in names if name not in columns]
         if missing:
             raise TianError(f"{path} lacks {', '.join(missing)}")
-        result[figure] = phase_margin(frequency, loop_gain(*(columns[name] for name in names)))
+        result[stem] = phase_margin(frequency, loop_gain(*(columns[name] for name in names)))
     return result
+
+
+def state_margins(folder):
+    """Margins of every hold state. Every state must be present."""
+    return {state: margins(Path(folder) / DATA_FILE.format(state=state)) for state in STATES}
 
 
 # ---------------------------------------------------------------- main
@@ -98,12 +106,18 @@ def main():
         print("error: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
-        result = margins(Path(folder) / DATA_FILE)
+        result = state_margins(folder)
     except TianError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for figure, value in result.items():
-        print(f"{figure} = {value:.3f}")
+
+    # each state under its own name, then every state under the judged name
+    for state, values in result.items():
+        for stem, value in values.items():
+            print(f"{stem}_{state}_deg = {value:.3f}")
+    for state, values in result.items():
+        for stem, value in values.items():
+            print(f"{stem}_deg = {value:.3f}")
     return 0
 
 

@@ -118,13 +118,46 @@ def run_script(folder):
     return subprocess.run([sys.executable, str(SCRIPT)], env=environment, capture_output=True, text=True)
 
 
-def test_script_prints_both_margins(tmp_path):
-    write_case(tmp_path / tian.DATA_FILE, {"dm": two_pole(1e6, 1e6), "cm": two_pole(1e5, 3**0.5 * 1e5)})
+def write_states(folder, states):
+    for state, loops in states.items():
+        write_case(folder / tian.DATA_FILE.format(state=state), loops)
+
+
+def figures(stdout):
+    """Every printed value by name, in the order printed."""
+    values = {}
+    for line in stdout.splitlines():
+        name, value = line.split(" = ")
+        values.setdefault(name, []).append(float(value))
+    return values
+
+
+# Unequal margins in every state, so that a swapped state or loop shows.
+STATE_MARGINS = {
+    "free": (45.0, 60.0),
+    "hold_a": (60.0, 45.0),
+    "hold_b": (52.0, 70.0),
+}
+
+
+def second_pole_for(margin):
+    """Second pole, in units of the crossover, that leaves the given margin."""
+    return 1 / math.tan(math.radians(90 - margin))
+
+
+def test_script_prints_every_state(tmp_path):
+    write_states(tmp_path, {
+        state: {"dm": two_pole(1e6, second_pole_for(dm) * 1e6), "cm": two_pole(1e5, second_pole_for(cm) * 1e5)}
+        for state, (dm, cm) in STATE_MARGINS.items()
+    })
     done = run_script(tmp_path)
     assert done.returncode == 0, done.stderr
-    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
-    assert float(figures["pm_deg"]) == pytest.approx(45.0, abs=0.3)
-    assert float(figures["cm_pm_deg"]) == pytest.approx(60.0, abs=0.3)
+    values = figures(done.stdout)
+    for state, (dm, cm) in STATE_MARGINS.items():
+        assert values[f"pm_{state}_deg"] == [pytest.approx(dm, abs=0.3)]
+        assert values[f"cm_pm_{state}_deg"] == [pytest.approx(cm, abs=0.3)]
+    assert values["pm_deg"] == [pytest.approx(dm, abs=0.3) for dm, _ in STATE_MARGINS.values()]
+    assert values["cm_pm_deg"] == [pytest.approx(cm, abs=0.3) for _, cm in STATE_MARGINS.values()]
 
 
 def test_missing_file_fails(tmp_path):
@@ -132,14 +165,24 @@ def test_missing_file_fails(tmp_path):
     assert done.returncode != 0 and "missing" in done.stderr and "pm_deg" not in done.stdout
 
 
-def test_missing_loop_fails(tmp_path):
-    write_case(tmp_path / tian.DATA_FILE, {"dm": two_pole(1e6, 1e6)})
+def test_missing_state_fails(tmp_path):
+    loops = {"dm": two_pole(1e6, 1e6), "cm": two_pole(1e5, 3**0.5 * 1e5)}
+    write_states(tmp_path, {"free": loops, "hold_b": loops})
     done = run_script(tmp_path)
-    assert done.returncode != 0 and "cm_v1" in done.stderr
+    assert done.returncode != 0 and "hold_a" in done.stderr and "pm_deg" not in done.stdout
+
+
+def test_missing_loop_fails(tmp_path):
+    loops = {"dm": two_pole(1e6, 1e6), "cm": two_pole(1e5, 3**0.5 * 1e5)}
+    write_states(tmp_path, {"free": loops, "hold_a": {"dm": two_pole(1e6, 1e6)}, "hold_b": loops})
+    done = run_script(tmp_path)
+    assert done.returncode != 0 and "cm_v1" in done.stderr and "pm_deg" not in done.stdout
 
 
 def test_garbled_file_fails(tmp_path):
-    (tmp_path / tian.DATA_FILE).write_text((CASES / "tian_garbled.txt").read_text())
+    loops = {"dm": two_pole(1e6, 1e6), "cm": two_pole(1e5, 3**0.5 * 1e5)}
+    write_states(tmp_path, {"free": loops, "hold_a": loops})
+    (tmp_path / tian.DATA_FILE.format(state="hold_b")).write_text((CASES / "tian_garbled.txt").read_text())
     done = run_script(tmp_path)
     assert done.returncode != 0 and "pm_deg" not in done.stdout
 
