@@ -13,36 +13,42 @@ XCORE VDD VSS INA INB OUTP OUTN OUTP OUTN VCMI IBOTA IBTS IBTL
 + I_RST I_HA I_HB I_TS I_TL
 
 *---------------------------------------------------------------- bias
-* 4 uA unit from IBOTA
+* 4 uA unit from IBOTA, cascode gates at a quarter of it
 XBN0  IBOTA   IBOTA   VSS     VSS  sg13_hv_nmos w=4u   l=2u as=2p   ad=2p   ps=9u   pd=9u
 XBN1  pbias   IBOTA   VSS     VSS  sg13_hv_nmos w=4u   l=2u as=2p   ad=2p   ps=9u   pd=9u
-XBN2  pcasc   IBOTA   VSS     VSS  sg13_hv_nmos w=4u   l=2u as=2p   ad=2p   ps=9u   pd=9u
+XBN2  pcasc   IBOTA   VSS     VSS  sg13_hv_nmos w=1u   l=2u as=0.5p ad=0.5p ps=3u   pd=3u
 XBP0  pbias   pbias   VDD     VDD  sg13_hv_pmos w=8u   l=2u ng=2 as=4p   ad=4p   ps=17u  pd=17u
 
 * cascode gates, about 0.4 V across the sinks and the tops
-XBP1  pcasc   pcasc   VDD     VDD  sg13_hv_pmos w=1u   l=2u as=0.5p ad=0.5p ps=3u   pd=3u
-XBP2  ncasc   pbias   VDD     VDD  sg13_hv_pmos w=8u   l=2u ng=2 as=4p   ad=4p   ps=17u  pd=17u
-XBN3  ncasc   ncasc   VSS     VSS  sg13_hv_nmos w=1u   l=4u as=0.5p ad=0.5p ps=3u   pd=3u
+XBP1  pcasc   pcasc   VDD     VDD  sg13_hv_pmos w=1u   l=8u as=0.5p ad=0.5p ps=3u   pd=3u
+XBP2  ncasc   pbias   VDD     VDD  sg13_hv_pmos w=4u   l=2u as=2p   ad=2p   ps=9u   pd=9u
+XBN3  ncasc   ncasc   VSS     VSS  sg13_hv_nmos w=1u   l=8u as=0.5p ad=0.5p ps=3u   pd=3u
 
 * common-mode target near 0.45 VDD, each half in its own well
 XRF1  cmref   cmref   VDD     VDD    sg13_hv_pmos w=1u l=48u as=0.5p ad=0.5p ps=3u pd=3u
 XRF2  VSS     VSS     cmref   cmref  sg13_hv_pmos w=1u l=20u as=0.5p ad=0.5p ps=3u pd=3u
 
 *---------------------------------------------------------------- folded cascode
-* 72 uA tail and a wide pair in weak inversion keep the input excursion small
-XTAIL tail    pbias   VDD     VDD  sg13_hv_pmos w=144u l=2u ng=36 as=72p  ad=72p  ps=180u pd=180u
-XINA  foldn   INA     tail    tail sg13_hv_pmos w=240u l=0.5u ng=24 as=120p ad=120p ps=300u pd=300u
-XINB  foldp   INB     tail    tail sg13_hv_pmos w=240u l=0.5u ng=24 as=120p ad=120p ps=300u pd=300u
+* 68 uA tail, sixteen units, and a wide pair near weak inversion
+XTAIL tail    pbias   VDD     VDD  sg13_hv_pmos w=128u l=2u ng=32 as=64p  ad=64p  ps=160u pd=160u
+XINA  foldn   INA     tail    tail sg13_hv_pmos w=480u l=0.5u ng=48 as=240p ad=240p ps=600u pd=600u
+XINB  foldp   INB     tail    tail sg13_hv_pmos w=480u l=0.5u ng=48 as=240p ad=240p ps=600u pd=600u
 
-* sinks of 54 uA, set by the common-mode loop
-XSKN  foldn   cmctl   VSS     VSS  sg13_hv_nmos w=27u  l=1u ng=9 as=13.5p ad=13.5p ps=33u pd=33u
-XSKP  foldp   cmctl   VSS     VSS  sg13_hv_nmos w=27u  l=1u ng=9 as=13.5p ad=13.5p ps=33u pd=33u
+* sinks of 50 uA, set by the common-mode loop
+* At balance a sink carries half the tail and one top, twelve units, and
+* the sense pairs give their load XLDR one unit. Twelve sink fingers
+* against one load finger of the same 3 um then keep every sense pair at
+* its centre, where the curvature of the pairs drops out of the output
+* common mode. A 4 um load finger left the pairs 30 mV off centre, and the
+* common mode then moved 17 mV at 1 V of V_OD.
+XSKN  foldn   cmctl   VSS     VSS  sg13_hv_nmos w=36u  l=1u ng=12 as=18p ad=18p ps=44u pd=44u
+XSKP  foldp   cmctl   VSS     VSS  sg13_hv_nmos w=36u  l=1u ng=12 as=18p ad=18p ps=44u pd=44u
 XCNN  DRN     ncasc   foldn   VSS  sg13_hv_nmos w=10u  l=0.5u    as=5p  ad=5p  ps=12u pd=12u
 XCNP  DRP     ncasc   foldp   VSS  sg13_hv_nmos w=10u  l=0.5u    as=5p  ad=5p  ps=12u pd=12u
 
-* tops of 18 uA
-XTPN  topn    pbias   VDD     VDD  sg13_hv_pmos w=36u  l=2u ng=9 as=18p ad=18p ps=45u pd=45u
-XTPP  topp    pbias   VDD     VDD  sg13_hv_pmos w=36u  l=2u ng=9 as=18p ad=18p ps=45u pd=45u
+* tops of 17 uA, four units, which also bound the output current
+XTPN  topn    pbias   VDD     VDD  sg13_hv_pmos w=32u  l=2u ng=8 as=16p ad=16p ps=40u pd=40u
+XTPP  topp    pbias   VDD     VDD  sg13_hv_pmos w=32u  l=2u ng=8 as=16p ad=16p ps=40u pd=40u
 XCPN  DRN     pcasc   topn    VDD  sg13_hv_pmos w=10u  l=0.5u    as=5p  ad=5p  ps=12u pd=12u
 XCPP  DRP     pcasc   topp    VDD  sg13_hv_pmos w=10u  l=0.5u    as=5p  ad=5p  ps=12u pd=12u
 
@@ -60,27 +66,27 @@ XCIB  INB     OUTP    cap_cmim w=81.6e-6 l=81.6e-6
 * then leaves the input excursion on both outputs alike, and it drops out
 * of V_OD at each hold change.
 
-* one sense pair per output against cmref, linear to about 0.5 V at tt
-XCTA  cmtaila pbias   VDD     VDD      sg13_hv_pmos w=8u l=2u ng=2 as=4p   ad=4p   ps=17u pd=17u
-XSAO  cmsense OUTP    cmtaila cmtaila  sg13_hv_pmos w=2u l=4u      as=1p   ad=1p   ps=5u  pd=5u
-XSAR  cmctl   cmref   cmtaila cmtaila  sg13_hv_pmos w=2u l=4u      as=1p   ad=1p   ps=5u  pd=5u
-XCTB  cmtailb pbias   VDD     VDD      sg13_hv_pmos w=8u l=2u ng=2 as=4p   ad=4p   ps=17u pd=17u
-XSBO  cmsense OUTN    cmtailb cmtailb  sg13_hv_pmos w=2u l=4u      as=1p   ad=1p   ps=5u  pd=5u
-XSBR  cmctl   cmref   cmtailb cmtailb  sg13_hv_pmos w=2u l=4u      as=1p   ad=1p   ps=5u  pd=5u
+* one sense pair per output against cmref, half a unit each
+XCTA  cmtaila pbias   VDD     VDD      sg13_hv_pmos w=4u l=2u      as=2p   ad=2p   ps=9u  pd=9u
+XSAO  cmsense OUTP    cmtaila cmtaila  sg13_hv_pmos w=1u l=4u      as=0.5p ad=0.5p ps=3u  pd=3u
+XSAR  cmctl   cmref   cmtaila cmtaila  sg13_hv_pmos w=1u l=4u      as=0.5p ad=0.5p ps=3u  pd=3u
+XCTB  cmtailb pbias   VDD     VDD      sg13_hv_pmos w=4u l=2u      as=2p   ad=2p   ps=9u  pd=9u
+XSBO  cmsense OUTN    cmtailb cmtailb  sg13_hv_pmos w=1u l=4u      as=0.5p ad=0.5p ps=3u  pd=3u
+XSBR  cmctl   cmref   cmtailb cmtailb  sg13_hv_pmos w=1u l=4u      as=0.5p ad=0.5p ps=3u  pd=3u
 
 * one pair per input against VCMI, same gm as the output pairs
-XCTC  cmtailc pbias   VDD     VDD      sg13_hv_pmos w=8u l=2u ng=2 as=4p   ad=4p   ps=17u pd=17u
-XSCV  cmsense VCMI    cmtailc cmtailc  sg13_hv_pmos w=2u l=4u      as=1p   ad=1p   ps=5u  pd=5u
-XSCI  cmctl   sensea  cmtailc cmtailc  sg13_hv_pmos w=2u l=4u      as=1p   ad=1p   ps=5u  pd=5u
-XCTD  cmtaild pbias   VDD     VDD      sg13_hv_pmos w=8u l=2u ng=2 as=4p   ad=4p   ps=17u pd=17u
-XSDV  cmsense VCMI    cmtaild cmtaild  sg13_hv_pmos w=2u l=4u      as=1p   ad=1p   ps=5u  pd=5u
-XSDI  cmctl   senseb  cmtaild cmtaild  sg13_hv_pmos w=2u l=4u      as=1p   ad=1p   ps=5u  pd=5u
+XCTC  cmtailc pbias   VDD     VDD      sg13_hv_pmos w=4u l=2u      as=2p   ad=2p   ps=9u  pd=9u
+XSCV  cmsense VCMI    cmtailc cmtailc  sg13_hv_pmos w=1u l=4u      as=0.5p ad=0.5p ps=3u  pd=3u
+XSCI  cmctl   sensea  cmtailc cmtailc  sg13_hv_pmos w=1u l=4u      as=0.5p ad=0.5p ps=3u  pd=3u
+XCTD  cmtaild pbias   VDD     VDD      sg13_hv_pmos w=4u l=2u      as=2p   ad=2p   ps=9u  pd=9u
+XSDV  cmsense VCMI    cmtaild cmtaild  sg13_hv_pmos w=1u l=4u      as=0.5p ad=0.5p ps=3u  pd=3u
+XSDI  cmctl   senseb  cmtaild cmtaild  sg13_hv_pmos w=1u l=4u      as=0.5p ad=0.5p ps=3u  pd=3u
 
-* cascoded loads of 8 uA, so the sinks copy cmctl at their own drain voltage
-XLCS  cmsense ncasc   ldsense VSS      sg13_hv_nmos w=4.4u l=0.5u as=2.2p ad=2.2p ps=9u pd=9u
-XLDS  ldsense cmsense VSS     VSS      sg13_hv_nmos w=4u   l=1u   as=2p   ad=2p   ps=9u pd=9u
-XLCR  cmctl   ncasc   ldctl   VSS      sg13_hv_nmos w=4.4u l=0.5u as=2.2p ad=2.2p ps=9u pd=9u
-XLDR  ldctl   cmctl   VSS     VSS      sg13_hv_nmos w=4u   l=1u   as=2p   ad=2p   ps=9u pd=9u
+* cascoded loads of 4 uA, so the sinks copy cmctl at their own drain voltage
+XLCS  cmsense ncasc   ldsense VSS      sg13_hv_nmos w=2.2u l=0.5u as=1.1p ad=1.1p ps=5u pd=5u
+XLDS  ldsense cmsense VSS     VSS      sg13_hv_nmos w=3u   l=1u   as=1.5p ad=1.5p ps=7u pd=7u
+XLCR  cmctl   ncasc   ldctl   VSS      sg13_hv_nmos w=2.2u l=0.5u as=1.1p ad=1.1p ps=5u pd=5u
+XLDR  ldctl   cmctl   VSS     VSS      sg13_hv_nmos w=3u   l=1u as=1.5p ad=1.5p ps=7u pd=7u
 
 * Input sensing is on only while one input is held. With both inputs
 * floating, as in the gap between the windows, their common mode follows
