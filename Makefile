@@ -31,7 +31,11 @@ test: seq
 
 # whole-column pixel frame at tt for the four light levels
 column: seq
-	$(SIGNOFF) sim $(CONFIG) column_flag --corner tt --at iph=10p,100p,5n,500n
+	$(PYTHON) scripts/column_table.py --config $(CONFIG) --corner tt
+
+# each block's shortest bench at the corner crossings, outside CI
+crossings: seq
+	$(PYTHON) scripts/crossings.py
 
 signoff: seq
 	$(SIGNOFF) run $(CONFIG)
