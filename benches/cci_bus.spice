@@ -8,27 +8,26 @@ cci_bus: column-bus voltage from VY over a 0 to 10 uA test-mirror sweep
 .include ../cells/testmirror.spice
 .include ../cells/srmem_pair.spice
 
-.param tstart = 1u
-.param thold  = 3u
-.param tend   = 22u
+.param tstart = 8u
+.param thold  = 16u
+.param tend   = 35u
 .param itop   = 10u
 
 *----------------------------------------------------------------------
-* Supplies, references and bias currents
+* Supply, references and bias currents
 *----------------------------------------------------------------------
 
-vsupply vsrc   0      {vdd}
+* Everything ramps from zero with the shared references, as at power-up,
+* so the operating point is the one with the circuit off.
+vsupply vsrc   0      pwl(0 0 50n 0 250n {vdd})
 rsupply vsrc   VDD    1
-vyref   vyref  0      {vdd-0.25}
-ry      vyref  Y      100
-vrstref vrref  0      {vdd-1.7}
-rrst    vrref  VRST   100
-vcmiref vcref  0      0.95
+.include references.spice
+vcmiref vcref  0      pwl(0 0 50n 0 250n 0.95)
 rcmi    vcref  VCMI   100
 
-ibcci   0      IBCCI  2.5u
+ibcci   VDD    IBCCI  pwl(0 0 50n 0 250n 2.5u)
 ribcci  IBCCI  0      100Meg
-ibj     0      IBJ    3u
+ibj     VDD    IBJ    pwl(0 0 50n 0 250n 3u)
 ribj    IBJ    0      100Meg
 
 *----------------------------------------------------------------------
@@ -37,50 +36,47 @@ ribj    IBJ    0      100Meg
 
 vitsense ITEST ITS    0
 * ramp to 1 uA, hold, ramp to full scale, hold
-itest   ITS    0      pwl(0 0 {tstart} 0 {thold-1u} {itop/10} {thold+1u} {itop/10}
+* After power-up at zero current the mirror gate sits near VDD, and 1 uA
+* takes a few microseconds to pull it down, so the 1 uA hold is long.
+itest   ITS    0      pwl(0 0 {tstart} 0 {tstart+2u} {itop/10} {thold+1u} {itop/10}
 +                         {tend-2u} {itop})
 ritest  ITS    0      100Meg
-XMIR    VDD 0 Y ITEST TSELB MIRBUS testmirror
+XMIR    VDD 0 vy ITEST TSELB MIRBUS testmirror
 vmsense MIRBUS BUS    0
 
 cbus    BUS    0      2p
 
 * pixel held in reset and deselected
-XPIX    VDD PD RSTG VRST SELB BUS pixel
+XPIX    VDD PD RSTG vrst SELB BUS pixel
 
-XCCI    VDD 0 BUS Y Z IBCCI cci
+XCCI    VDD 0 BUS vy Z IBCCI cci
 
 *----------------------------------------------------------------------
 * Memory D sampling Z
 *----------------------------------------------------------------------
 
 * D samples in its coarse phase, and S is parked on VCMI as it is
-* whenever it neither samples nor drives. The storage gates of S sit
-* behind open switches with no DC path, and the operating point fell back
-* to a transient start until they were given a held sample as their
-* initial condition.
+* whenever it neither samples nor drives.
 
 vzsense ZM     Z      0
 XMEM    VDD 0 ZM VCMI ZM VCMI VCMI IBJ
 +       S_SMP S_CO S_FI S_OUT S_PARK D_SMP D_CO D_FI D_OUT D_PARK srmem_pair
-.ic v(xmem.gp_s)={vdd-1.1} v(xmem.gn_s)=0.9
 
 *----------------------------------------------------------------------
 * Static lines
 *----------------------------------------------------------------------
 
 vlo     lo     0      0
-vhi     hi     0      {vdd}
 rrstg   lo     RSTG   100
-rselb   hi     SELB   100
+rselb   VDD    SELB   100
 rtselb  lo     TSELB  100
 rssmp   lo     S_SMP  100
 rsco    lo     S_CO   100
 rsfi    lo     S_FI   100
 rsout   lo     S_OUT  100
-rspark  hi     S_PARK 100
-rdsmp   hi     D_SMP  100
-rdco    hi     D_CO   100
+rspark  VDD     S_PARK 100
+rdsmp   VDD    D_SMP  100
+rdco    VDD    D_CO   100
 rdfi    lo     D_FI   100
 rdout   lo     D_OUT  100
 rdpark  lo     D_PARK 100
@@ -102,18 +98,18 @@ cwdpark D_PARK 0      50f
 * Measurement
 *----------------------------------------------------------------------
 
-.save v(BUS) v(vyref) i(vitsense) i(vmsense) i(vzsense)
+.save v(BUS) v(vy) i(vitsense) i(vmsense) i(vzsense)
 .tran 5n {tend}
 
 * bus against the reference VY over the whole sweep
-.meas tran vbus_max      max v(BUS)   from={tstart/2} to={tend}
-.meas tran vbus_min      min v(BUS)   from={tstart/2} to={tend}
-.meas tran vy_value      avg v(vyref) from={tstart/2} to={tend}
+.meas tran vbus_max      max v(BUS)   from={tstart-1u} to={tend}
+.meas tran vbus_min      min v(BUS)   from={tstart-1u} to={tend}
+.meas tran vy_value      avg v(vy) from={tstart-1u} to={tend}
 .meas tran deviation_mv  param='1000*max(vbus_max-vy_value, vy_value-vbus_min)'
 
 * mirror against the ITEST pin current and Z against the bus, on the holds
-.meas tran imir_0        avg  i(vmsense)  from={tstart/2} to={tstart}
-.meas tran iz_0          avg  i(vzsense)  from={tstart/2} to={tstart}
+.meas tran imir_0        avg  i(vmsense)  from={tstart-1u} to={tstart}
+.meas tran iz_0          avg  i(vzsense)  from={tstart-1u} to={tstart}
 .meas tran itest_1u      avg  i(vitsense) from={thold+0.5u} to={thold+1u}
 .meas tran imir_1u       avg  i(vmsense)  from={thold+0.5u} to={thold+1u}
 .meas tran itest_10u     avg  i(vitsense) from={tend-0.5u} to={tend}

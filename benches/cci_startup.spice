@@ -9,30 +9,27 @@ cci_startup: column bus against VY after a supply ramp at ibus
 .include ../cells/srmem_pair.spice
 
 .param ibus   = 1u
-.param tstart = 1u
-.param tramp  = 2u
-.param tend   = {tstart+tramp}
+.param tend   = 250n
 .param tstop  = {tend+20u}
 .param band   = 30m
 .csparam tend = {tend}
 .csparam band = {band}
+.csparam tstop = {tstop}
 
 *----------------------------------------------------------------------
 * Supply, references and bias currents, ramped together
 *----------------------------------------------------------------------
 
-vsupply vsrc   0      pwl(0 0 {tstart} 0 {tend} {vdd})
+* The shared references ramp from 50 to 250 ns, and so does the rest.
+vsupply vsrc   0      pwl(0 0 50n 0 {tend} {vdd})
 rsupply vsrc   VDD    1
-vyref   vyref  0      pwl(0 0 {tstart} 0 {tend} {vdd-0.25})
-ry      vyref  Y      100
-vrstref vrref  0      pwl(0 0 {tstart} 0 {tend} {vdd-1.7})
-rrst    vrref  VRST   100
-vcmiref vcref  0      pwl(0 0 {tstart} 0 {tend} 0.95)
+.include references.spice
+vcmiref vcref  0      pwl(0 0 50n 0 {tend} 0.95)
 rcmi    vcref  VCMI   100
 
-ibcci   VDD    IBCCI  pwl(0 0 {tstart} 0 {tend} 2.5u)
+ibcci   VDD    IBCCI  pwl(0 0 50n 0 {tend} 2.5u)
 ribcci  IBCCI  0      100Meg
-ibj     VDD    IBJ    pwl(0 0 {tstart} 0 {tend} 3u)
+ibj     VDD    IBJ    pwl(0 0 50n 0 {tend} 3u)
 ribj    IBJ    0      100Meg
 
 *----------------------------------------------------------------------
@@ -41,16 +38,16 @@ ribj    IBJ    0      100Meg
 
 * The test mirror sources the bus current, so the bus can never be
 * pushed above VDD while the conveyor is still off.
-itest   ITEST  0      pwl(0 0 {tstart} 0 {tend} {ibus})
+itest   ITEST  0      pwl(0 0 50n 0 {tend} {ibus})
 ritest  ITEST  0      100Meg
-XMIR    VDD 0 Y ITEST TSELB BUS testmirror
+XMIR    VDD 0 vy ITEST TSELB BUS testmirror
 
 cbus    BUS    0      2p
 
 * pixel held in reset and deselected
-XPIX    VDD PD RSTG VRST SELB BUS pixel
+XPIX    VDD PD RSTG vrst SELB BUS pixel
 
-XCCI    VDD 0 BUS Y Z IBCCI cci
+XCCI    VDD 0 BUS vy Z IBCCI cci
 
 *----------------------------------------------------------------------
 * Memory D sampling Z
@@ -98,13 +95,14 @@ cwdpark D_PARK 0      50f
 *----------------------------------------------------------------------
 
 * The settling time is the last time after the ramp at which the bus is
-* outside the band. A bus still outside at the end never settled, so no
-* figure is printed and the row fails.
+* outside the band. A bus still outside at the end never settled, and a
+* run that stopped early proves nothing, so neither prints a figure and
+* the row fails.
 .tran 5n {tstop}
 .control
-save v(BUS) v(vyref) i(vzsense)
+save v(BUS) v(vy) i(vzsense)
 run
-let error = abs(v(BUS) - v(vyref))
+let error = abs(v(BUS) - v(vy))
 let outside = (error gt band) * (time gt tend)
 let last = vecmax(outside * time)
 let final = length(time) - 1
@@ -112,11 +110,15 @@ let error_mv = 1e3 * error[final]
 let iz_ua = 1e6 * i(vzsense)[final]
 echo "final_error_mv = $&error_mv"
 echo "z_final_ua = $&iz_ua"
-if outside[final] gt 0
-  echo "error: the bus is still outside the band at the end of the run"
+if time[final] lt tstop - 1n
+  echo "error: the run stopped before its end"
 else
-  let settle_us = 1e6 * (last - tend) * (last gt tend) + 0
-  echo "settle_us = $&settle_us"
+  if outside[final] gt 0
+    echo "error: the bus is still outside the band at the end of the run"
+  else
+    let settle_us = 1e6 * (last - tend) * (last gt tend) + 0
+    echo "settle_us = $&settle_us"
+  end
 end
 .endc
 

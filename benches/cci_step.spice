@@ -9,25 +9,25 @@ cci_step: Z current overshoot for a 10 % bus-current step at ibus
 .include ../cells/srmem_pair.spice
 
 .param ibus   = 1u
-.param tstep  = 3u
+.param tstep  = 8u
+.param tstop  = {tstep+3u}
 .param tr     = 5n
 
 *----------------------------------------------------------------------
-* Supplies, references and bias currents
+* Supply, references and bias currents
 *----------------------------------------------------------------------
 
-vsupply vsrc   0      {vdd}
+* Everything ramps from zero with the shared references, as at power-up,
+* so the operating point is the one with the circuit off.
+vsupply vsrc   0      pwl(0 0 50n 0 250n {vdd})
 rsupply vsrc   VDD    1
-vyref   vyref  0      {vdd-0.25}
-ry      vyref  Y      100
-vrstref vrref  0      {vdd-1.7}
-rrst    vrref  VRST   100
-vcmiref vcref  0      0.95
+.include references.spice
+vcmiref vcref  0      pwl(0 0 50n 0 250n 0.95)
 rcmi    vcref  VCMI   100
 
-ibcci   0      IBCCI  2.5u
+ibcci   VDD    IBCCI  pwl(0 0 50n 0 250n 2.5u)
 ribcci  IBCCI  0      100Meg
-ibj     0      IBJ    3u
+ibj     VDD    IBJ    pwl(0 0 50n 0 250n 3u)
 ribj    IBJ    0      100Meg
 
 *----------------------------------------------------------------------
@@ -35,53 +35,48 @@ ribj    IBJ    0      100Meg
 *----------------------------------------------------------------------
 
 * step source in place of the pixel current
-istep   VDD    BUS    pwl(0 {ibus} {tstep} {ibus} {tstep+tr} {1.1*ibus})
+istep   VDD    BUS    pwl(0 0 50n 0 250n {ibus} {tstep} {ibus} {tstep+tr} {1.1*ibus})
 ristep  VDD    BUS    100Meg
 cbus    BUS    0      2p
 
 * selected pixel with M2 cut off, for its output capacitance only
-vpdoff  pdref  0      {vdd}
+vpdoff  pdref  0      pwl(0 0 50n 0 250n {vdd})
 rpdoff  pdref  PD     100
-XPIX    VDD PD RSTG VRST SELB BUS pixel
+XPIX    VDD PD RSTG vrst SELB BUS pixel
 
 * deselected test mirror
 itest   ITEST  0      0
 ritest  ITEST  0      100Meg
-XMIR    VDD 0 Y ITEST TSELB BUS testmirror
+XMIR    VDD 0 vy ITEST TSELB BUS testmirror
 
-XCCI    VDD 0 BUS Y Z IBCCI cci
+XCCI    VDD 0 BUS vy Z IBCCI cci
 
 *----------------------------------------------------------------------
 * Memory D sampling Z
 *----------------------------------------------------------------------
 
 * D samples in its coarse phase, and S is parked on VCMI as it is
-* whenever it neither samples nor drives. The storage gates of S sit
-* behind open switches with no DC path, and the operating point fell back
-* to a transient start until they were given a held sample as their
-* initial condition.
+* whenever it neither samples nor drives.
 
 vzsense ZM     Z      0
 XMEM    VDD 0 ZM VCMI ZM VCMI VCMI IBJ
 +       S_SMP S_CO S_FI S_OUT S_PARK D_SMP D_CO D_FI D_OUT D_PARK srmem_pair
-.ic v(xmem.gp_s)={vdd-1.1} v(xmem.gn_s)=0.9
 
 *----------------------------------------------------------------------
 * Static lines
 *----------------------------------------------------------------------
 
 vlo     lo     0      0
-vhi     hi     0      {vdd}
-rrstg   hi     RSTG   100
+rrstg   VDD    RSTG   100
 rselb   lo     SELB   100
-rtselb  hi     TSELB  100
+rtselb  VDD     TSELB  100
 rssmp   lo     S_SMP  100
 rsco    lo     S_CO   100
 rsfi    lo     S_FI   100
 rsout   lo     S_OUT  100
-rspark  hi     S_PARK 100
-rdsmp   hi     D_SMP  100
-rdco    hi     D_CO   100
+rspark  VDD     S_PARK 100
+rdsmp   VDD    D_SMP  100
+rdco    VDD    D_CO   100
 rdfi    lo     D_FI   100
 rdout   lo     D_OUT  100
 rdpark  lo     D_PARK 100
@@ -104,12 +99,12 @@ cwdpark D_PARK 0      50f
 *----------------------------------------------------------------------
 
 .save i(vzsense) v(BUS) v(Z)
-.tran 2n 6u
+.tran 2n {tstop}
 
 * Z sink current, initial, peak and final
 .meas tran iz_initial    avg i(vzsense) from={tstep-0.5u} to={tstep}
-.meas tran iz_peak       max i(vzsense) from={tstep} to=6u
-.meas tran iz_final      avg i(vzsense) from=5.5u to=6u
+.meas tran iz_peak       max i(vzsense) from={tstep} to={tstop}
+.meas tran iz_final      avg i(vzsense) from={tstop-0.5u} to={tstop}
 .meas tran overshoot_pct param='100*(iz_peak-iz_final)/(iz_final-iz_initial)'
 
 .end

@@ -6,7 +6,6 @@ integrator_loop: differential and common-mode loop gain of the integrator by Tia
 .include ../cells/comparator.spice
 
 *---------------------------------------------------------------- settings
-.param vdd     = 3.3
 .param ipark   = 10u
 .csparam vhigh = {vdd}
 

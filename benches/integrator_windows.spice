@@ -6,7 +6,6 @@ integrator_windows: slope comparison of two sequential single-sided windows
 .include ../cells/comparator.spice
 
 *---------------------------------------------------------------- settings
-.param vdd     = 3.3
 .param period  = 100n
 .param tr      = 5n
 .param th      = {tr/2}
