@@ -13,15 +13,17 @@ XCORE VDD VSS INA INB OUTP OUTN OUTP OUTN VCMI IBOTA IBTS IBTL
 + I_RST I_HA I_HB I_TS I_TL
 
 *---------------------------------------------------------------- bias
-* 4 uA unit from IBOTA, cascode gates at a quarter of it
+* 4 uA unit from IBOTA, its PMOS diode at half and the cascode gates at
+* a quarter of it. The diode has the 4 um finger of the tail, since a
+* 2 um diode at a quarter read 5 % more current in every copy.
 XBN0  IBOTA   IBOTA   VSS     VSS  sg13_hv_nmos w=4u   l=2u as=2p   ad=2p   ps=9u   pd=9u
-XBN1  pbias   IBOTA   VSS     VSS  sg13_hv_nmos w=4u   l=2u as=2p   ad=2p   ps=9u   pd=9u
+XBN1  pbias   IBOTA   VSS     VSS  sg13_hv_nmos w=2u   l=2u as=1p   ad=1p   ps=5u   pd=5u
 XBN2  pcasc   IBOTA   VSS     VSS  sg13_hv_nmos w=1u   l=2u as=0.5p ad=0.5p ps=3u   pd=3u
-XBP0  pbias   pbias   VDD     VDD  sg13_hv_pmos w=8u   l=2u ng=2 as=4p   ad=4p   ps=17u  pd=17u
+XBP0  pbias   pbias   VDD     VDD  sg13_hv_pmos w=4u   l=2u as=2p   ad=2p   ps=9u   pd=9u
 
 * cascode gates, about 0.4 V across the sinks and the tops
 XBP1  pcasc   pcasc   VDD     VDD  sg13_hv_pmos w=1u   l=8u as=0.5p ad=0.5p ps=3u   pd=3u
-XBP2  ncasc   pbias   VDD     VDD  sg13_hv_pmos w=4u   l=2u as=2p   ad=2p   ps=9u   pd=9u
+XBP2  ncasc   pbias   VDD     VDD  sg13_hv_pmos w=2u   l=2u as=1p   ad=1p   ps=5u   pd=5u
 XBN3  ncasc   ncasc   VSS     VSS  sg13_hv_nmos w=1u   l=8u as=0.5p ad=0.5p ps=3u   pd=3u
 
 * common-mode target near 0.45 VDD, each half in its own well
@@ -108,10 +110,11 @@ XRPS  level   pbias   VDD     VDD  sg13_hv_pmos w=6u  l=2u as=3p   ad=3p   ps=13
 XLVL  level   level   replica VSS  sg13_hv_nmos w=2u  l=1u as=1p   ad=1p   ps=5u pd=5u
 XREP  replica replica VSS     VSS  sg13_hv_nmos w=2u  l=2u as=1p   ad=1p   ps=5u pd=5u
 
-* flipped-voltage follower. XFOL is 1.25 times the density ratio of XLVL
-* because it runs at a lower drain voltage, which would leave VCMI low.
-XFBS  fvfx    pbias   VDD     VDD  sg13_hv_pmos w=24u l=2u ng=6 as=12p ad=12p ps=27u pd=27u
-XFOL  fvfx    level   VCMI    VSS  sg13_hv_nmos w=10u l=1u ng=2 as=5p ad=5p ps=12u pd=12u
+* flipped-voltage follower at 6 uA. XFOL is 1.25 times the density ratio
+* of XLVL because it runs at a lower drain voltage, which would leave VCMI
+* low. XSHN alone sinks the parked memory currents.
+XFBS  fvfx    pbias   VDD     VDD  sg13_hv_pmos w=12u l=2u ng=3 as=6p  ad=6p  ps=15u pd=15u
+XFOL  fvfx    level   VCMI    VSS  sg13_hv_nmos w=5u  l=1u      as=2.5p ad=2.5p ps=7u pd=7u
 XSHN  VCMI    fvfx    VSS     VSS  sg13_hv_nmos w=1u  l=2u as=0.5p ad=0.5p ps=3u pd=3u
 XFCC  fvfx    VSS     cap_cmim w=18e-6 l=18e-6
 
