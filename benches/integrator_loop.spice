@@ -10,6 +10,8 @@ integrator_loop: differential and common-mode loop gain of the integrator by Tia
 .csparam vhigh = {vdd}
 
 *---------------------------------------------------------------- supply and bias
+* The shared references ramp from zero and would be off at the AC
+* operating point, so the bias currents are set here at their values.
 VDD    vdd      0      {vdd}
 IBOTA  vdd      ibota  4u
 RBOTA  vdd      ibota  100meg

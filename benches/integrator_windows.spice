@@ -30,12 +30,12 @@ integrator_windows: slope comparison of two sequential single-sided windows
 * open from -1 to 6, window A 0 to 5, hold B open from 5 to 12,
 * window B and I_TS 6 to 11, latch 12 to 13.
 .subckt slope_rig VDD VDDI OUTP OUTN INA INB VCMI params: ia=1u ib=1u
+* The bias currents are steady, so they need no shunt for the operating
+* point. A 100 MOhm shunt on IBTS added 23 nA (8 %) to the threshold of
+* window B, and 2 mV of false error to V_OD.
 IBOTA  VDD      ibota  4u
-RBOTA  VDD      ibota  100meg
 IBTS   ibts     0      {its}
-RBTS   ibts     0      100meg
 IBTL   ibtl     0      3u
-RBTL   ibtl     0      100meg
 
 * phase sources, level-shifter impedance and wire load
 VRST   rst_s    0      pwl(0 {vdd} {tstart-period-th} {vdd} {tstart-period+th} 0
