@@ -35,14 +35,14 @@ XMPC   VCP   VCP   VDD   VDD  sg13_hv_pmos  w=1u   l=8u   ng=1
 * Conveyor core
 *----------------------------------------------------------------------
 
-* bias into X and Y, twice the diode
-* These sources see only the 0.25 V between VDD and the bus. They are
-* wide enough for a saturation voltage of 0.10 V at ss, -20 C and
-* 0.12 V at tt.
-XMPX   X     PB    VDD   VDD  sg13_hv_pmos  w=64u  l=2u   ng=8
-+      as=14.56p ad=12.16p ps=83.5u  pd=67.0u
-XMPY   Y     PB    VDD   VDD  sg13_hv_pmos  w=64u  l=2u   ng=8
-+      as=14.56p ad=12.16p ps=83.5u  pd=67.0u
+* bias into X and Y, one and a half times the diode
+* These sources see only the 0.25 V between VDD and the bus. At about
+* 2 uA they are in weak inversion, with a saturation voltage of 0.10 V
+* at ss, -20 C and 0.12 V at tt.
+XMPX   X     PB    VDD   VDD  sg13_hv_pmos  w=48u  l=2u   ng=6
++      as=11.52p ad=9.12p  ps=66.9u  pd=50.3u
+XMPY   Y     PB    VDD   VDD  sg13_hv_pmos  w=48u  l=2u   ng=6
++      as=11.52p ad=9.12p  ps=66.9u  pd=50.3u
 
 * translinear pair, diode on the Y side
 XMX    D1    G     X     VDD  sg13_hv_pmos  w=8u   l=1u   ng=2
@@ -84,8 +84,8 @@ XM5B   N5    D1    VSS   VSS  sg13_hv_nmos  w=12u  l=2u   ng=2
 +      as=4.08p  ad=2.28p  ps=25.4u  pd=12.8u
 
 * bias removal, a copy of the X source held near its drain voltage
-XMPZ   ZP    PB    VDD   VDD  sg13_hv_pmos  w=64u  l=2u   ng=8
-+      as=14.56p ad=12.16p ps=83.5u  pd=67.0u
+XMPZ   ZP    PB    VDD   VDD  sg13_hv_pmos  w=48u  l=2u   ng=6
++      as=11.52p ad=9.12p  ps=66.9u  pd=50.3u
 XMPZC  Z     VCP   ZP    VDD  sg13_hv_pmos  w=16u  l=1u   ng=2
 +      as=5.44p  ad=3.04p  ps=33.4u  pd=16.8u
 
