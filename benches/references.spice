@@ -24,10 +24,11 @@ RLOG  vlog_s vlog_vdd 100
 XVLOG vlog_vdd 0 vlog vlogref
 
 * ---------------------------------------------------------------- currents
-* Each is pulled out of its pin.
+* Each is pulled out of its pin. The threshold sources are shunted by 10 G,
+* because 100 Meg at the 2.3 V of the IBTS pin added 8 % to IBTS.
 ILOG  vlog 0 pwl(0 0 50n 0 250n {ilog_a})
 RBLOG vlog 0 100Meg
 IBTS  ibts 0 pwl(0 0 50n 0 250n {ibts_a})
-RBTS  ibts 0 100Meg
+RBTS  ibts 0 10G
 IBTL  ibtl 0 pwl(0 0 50n 0 250n {ibtl_a})
-RBTL  ibtl 0 100Meg
+RBTL  ibtl 0 10G
