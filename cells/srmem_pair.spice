@@ -6,7 +6,8 @@
 + S_SMP S_CO S_FI S_OUT S_PARK D_SMP D_CO D_FI D_OUT D_PARK
 
 * VJ reference
-XNJ     IBJ    IBJ    VSS    VSS  sg13_hv_nmos w=2u   l=2u    as=0.68p  ad=0.68p  ps=4.68u pd=4.68u $ same unit as XNF
+XNJ1    IBJ    IBJ    VSS    VSS  sg13_hv_nmos w=1u   l=2u    as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ two halves, as the fine memory
+XNJ2    IBJ    IBJ    VSS    VSS  sg13_hv_nmos w=1u   l=2u    as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 
 *----------------------------------------------------------------------
 * Memory S
@@ -36,7 +37,8 @@ XPC4S   N_S    GP_S   VDD    VDD  sg13_hv_pmos w=2u   l=2u    as=0.68p  ad=0.68p
 XCGPS   GP_S   VDD    cap_cmim w=20u l=20u                                                          $ 0.6 pF against drain coupling and injection
 
 * fine memory
-XNFS    N_S    GN_S   VSS    VSS  sg13_hv_nmos w=2u   l=2u    as=0.68p  ad=0.68p  ps=4.68u pd=4.68u $ VCMI replica unit at J = 3 uA
+XNF1S   N_S    GN_S   VSS    VSS  sg13_hv_nmos w=1u   l=2u    as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ half of the 2u/2u VCMI replica at J = 3 uA
+XNF2S   N_S    GN_S   VSS    VSS  sg13_hv_nmos w=1u   l=2u    as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 XCGNS   GN_S   VSS    cap_cmim w=18u l=18u                                                          $ 0.49 pF, injection against 200 ns settling
 
 * coarse switch
@@ -92,7 +94,8 @@ XPC4D   N_D    GP_D   VDD    VDD  sg13_hv_pmos w=2u   l=2u    as=0.68p  ad=0.68p
 XCGPD   GP_D   VDD    cap_cmim w=20u l=20u                                                          $ 0.6 pF against drain coupling and injection
 
 * fine memory
-XNFD    N_D    GN_D   VSS    VSS  sg13_hv_nmos w=2u   l=2u    as=0.68p  ad=0.68p  ps=4.68u pd=4.68u $ VCMI replica unit at J = 3 uA
+XNF1D   N_D    GN_D   VSS    VSS  sg13_hv_nmos w=1u   l=2u    as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XNF2D   N_D    GN_D   VSS    VSS  sg13_hv_nmos w=1u   l=2u    as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 XCGND   GN_D   VSS    cap_cmim w=18u l=18u                                                          $ 0.49 pF, injection against 200 ns settling
 
 * coarse switch
