@@ -7,8 +7,9 @@ CONFIG  := signoff/biolinlog.toml
 BUILD   := build
 SEQ_SO  := $(BUILD)/seq/seq_cosim.so
 RTL     := rtl/sequencer.sv rtl/seq_cosim.sv
+GDS     := $(BUILD)/gds/srmem_pair.gds
 
-.PHONY: all seq test signoff column crossings pending clean
+.PHONY: all seq layout test signoff column crossings pending clean
 
 all: seq
 
@@ -24,6 +25,14 @@ $(SEQ_SO): $(RTL)
 	test -f $@ || { cat $(BUILD)/seq/vlnggen.log; exit 1; }
 
 seq: $(SEQ_SO)
+
+# drawn memory pair, from the kit's PCells
+$(GDS): layout/srmem_pair.py
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE (a Python with the klayout module) is not set"; exit 1; }
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/srmem_pair.py $@
+
+layout: $(GDS)
 
 # unit tests of the project's own measurement code
 test: seq
