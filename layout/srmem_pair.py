@@ -325,6 +325,21 @@ def capacitor(drawing, size, x_centre, y_edge, facing, plate, rail):
     riser(drawing, rail_x, y_stack, rail_track)
 
 
+def plate_shield(drawing, size, y_edge, facing):
+    """Rail strip in TopMetal1 between the S and D capacitors at x = 0.
+
+    Without it the two top plates face each other across the gap, and
+    about 1.2 fF couples one memory's storage gate to the other's.
+    """
+    y_mim = y_edge + facing * 0.6
+    y_far = y_mim + facing * size
+    drawing.box("Metal5", -CAP_GAP / 2 + 0.3, y_mim, CAP_GAP / 2 - 0.3, y_far)
+    drawing.box("TopMetal1", -SHIELD / 2, y_mim, SHIELD / 2, y_far)
+    for step in range(int(size - 1.4) + 1):
+        y = y_mim + facing * (0.7 + step)
+        drawing.box("TopVia1", -0.21, y - 0.21, 0.21, y + 0.21)
+
+
 # ---------------------------------------------------------------- plan
 # Tracks of the channel above the PMOS row and below the NMOS row, 0 next
 # to the row. Nets with {m} take the same track in both memories. The
@@ -406,9 +421,12 @@ RISERS = {
     "IN_{m}":   -25.8,
 }
 
-# Capacitor centres and where their plates and rails come down (memory S)
-COARSE_CAP = {"size": 20.0, "centre": -11.1, "plate": -16.0, "rail": -14.2}
-FINE_CAP   = {"size": 18.0, "centre": -10.1, "plate": -14.0, "rail": -12.0}
+# Capacitor sizes and where their plates and rails come down (memory S).
+# The S and D capacitors stand CAP_GAP apart, with a rail shield between.
+COARSE_CAP = {"size": 20.0, "plate": -16.0, "rail": -14.2}
+FINE_CAP   = {"size": 18.0, "plate": -14.0, "rail": -12.0}
+CAP_GAP    = 5.24   # MIM to MIM, room for the shield and TopMetal1 spacing
+SHIELD     = 2.00   # TopMetal1 width of the shield
 
 PORTS = ["VDD", "VSS", "IN_S", "OUT_S", "IN_D", "OUT_D", "VCMI", "IBJ",
          "S_SMP", "S_CO", "S_FI", "S_OUT", "S_PARK",
@@ -512,12 +530,14 @@ def main():
     upper_edge = max(upper_y.values()) + 1.3
     lower_edge = min(lower_y.values()) - 1.3
     for memory, sign in (("S", 1), ("D", -1)):
-        capacitor(drawing, COARSE_CAP["size"], sign * COARSE_CAP["centre"], upper_edge, +1,
+        capacitor(drawing, COARSE_CAP["size"], -sign * (COARSE_CAP["size"] + CAP_GAP) / 2, upper_edge, +1,
                   (sign * COARSE_CAP["plate"], upper_y["GP_" + memory]),
                   (sign * COARSE_CAP["rail"], upper_y["VDD"]))
-        capacitor(drawing, FINE_CAP["size"], sign * FINE_CAP["centre"], lower_edge, -1,
+        capacitor(drawing, FINE_CAP["size"], -sign * (FINE_CAP["size"] + CAP_GAP) / 2, lower_edge, -1,
                   (sign * FINE_CAP["plate"], lower_y["GN_" + memory]),
                   (sign * FINE_CAP["rail"], lower_y["VSS"]))
+    plate_shield(drawing, COARSE_CAP["size"], upper_edge, +1)
+    plate_shield(drawing, FINE_CAP["size"], lower_edge, -1)
 
     # ports
     for net in PORTS:
