@@ -244,8 +244,8 @@ def route_channel(drawing, pins, tracks, y_first, direction, landings=(), spans=
         y = track_y[pin.net]
         if pin.net in lifted:
             y_stub = pin.y + direction * lifted[pin.net]
-            back = min(pin.y * direction, (y_stub - 0.145 * direction) * direction) * direction
-            drawing.box("Metal1", pin.x - 0.105, back, pin.x + 0.105, y_stub + direction * 0.285)
+            start = min(pin.y * direction, (y_stub - 0.145 * direction) * direction) * direction
+            drawing.box("Metal1", pin.x - 0.105, start, pin.x + 0.105, y_stub + direction * 0.285)
             drawing.box("Metal2", pin.x - 0.195, y_stub - 0.195, pin.x + 0.195, y_stub + 0.195)
             cut(drawing, "Via1", pin.x, y_stub)
             cut(drawing, "Via2", pin.x, y_stub)
