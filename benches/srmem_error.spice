@@ -16,8 +16,7 @@ srmem_error: memory pair error at 10 uA, CCI driver and integrator load
 *----------------------------------------------------------------------
 vsupply vsrc 0 {vdd}
 rsupply vsrc VDD 1
-vy      vyref 0 {vdd-0.25}
-ry      vyref Y 100
+.include references.spice
 
 ibcci  VDD IBCCI {2.5u}
 ribcci VDD IBCCI 100Meg
@@ -25,10 +24,6 @@ ibj    VDD IBJ   {3u}
 ribj   VDD IBJ   100Meg
 ibota  VDD IBOTA {ibota}
 ribota VDD IBOTA 100Meg
-ibts   IBTS 0    {0.3u}
-ribts  IBTS 0    100Meg
-ibtl   IBTL 0    {2u}
-ribtl  IBTL 0    100Meg
 
 *----------------------------------------------------------------------
 * Pixel and CCI driver
@@ -36,7 +31,7 @@ ribtl  IBTL 0    100Meg
 ipixel VDD X pwl(0 0 0.3u {ipix})
 rpixel VDD X 100Meg
 cbus   X 0 2p
-XCCI VDD 0 X Y Z IBCCI cci
+XCCI VDD 0 X vy Z IBCCI cci
 
 *----------------------------------------------------------------------
 * Memory pair

@@ -15,8 +15,7 @@ srmem_pattern: memory pair pattern write and read back, CCI driver and integrato
 *----------------------------------------------------------------------
 vsupply vsrc 0 {vdd}
 rsupply vsrc VDD 1
-vy      vyref 0 {vdd-0.25}
-ry      vyref Y 100
+.include references.spice
 
 ibcci  VDD IBCCI {2.5u}
 ribcci VDD IBCCI 100Meg
@@ -24,10 +23,6 @@ ibj    VDD IBJ   {3u}
 ribj   VDD IBJ   100Meg
 ibota  VDD IBOTA {ibota}
 ribota VDD IBOTA 100Meg
-ibts   IBTS 0    {0.3u}
-ribts  IBTS 0    100Meg
-ibtl   IBTL 0    {2u}
-ribtl  IBTL 0    100Meg
 
 *----------------------------------------------------------------------
 * Pixel and CCI driver
@@ -39,7 +34,7 @@ ipixel VDD X pwl(0 0 0.3u 5u 3.35u 5u 3.37u 0u 7.10u 0u 7.12u 0u 9.85u 0u
 + 22.85u 2.5u 22.87u 7.5u 26.60u 7.5u 26.62u 7.5u 29.35u 7.5u 29.37u 5u)
 rpixel VDD X 100Meg
 cbus   X 0 2p
-XCCI VDD 0 X Y Z IBCCI cci
+XCCI VDD 0 X vy Z IBCCI cci
 
 *----------------------------------------------------------------------
 * Memory pair
