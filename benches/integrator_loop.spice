@@ -10,15 +10,10 @@ integrator_loop: differential and common-mode loop gain of the integrator by Tia
 .csparam vhigh = {vdd}
 
 *---------------------------------------------------------------- supply and bias
-* The shared references ramp from zero and would be off at the AC
-* operating point, so the bias currents are set here at their values.
 VDD    vdd      0      {vdd}
 IBOTA  vdd      ibota  4u
 RBOTA  vdd      ibota  100meg
-IBTS   ibts     0      0.3u
-RBTS   ibts     0      100meg
-IBTL   ibtl     0      3u
-RBTL   ibtl     0      100meg
+.include references.spice
 
 *---------------------------------------------------------------- phases
 * Reset, thresholds and latch stay low. The hold lines are set by the

@@ -11,24 +11,25 @@
 .param ibtl_a = 3.5u
 
 * ---------------------------------------------------------------- voltages
-* Every reference ramps up from zero with the supply, as at power-up.
-VRSTS vrst_s 0 pwl(0 0 50n 0 250n {vrst})
+* Every reference ramps up from zero with the supply, as at power-up, in a
+* transient. The dc values serve operating points of AC and noise decks.
+VRSTS vrst_s 0 dc {vrst} pwl(0 0 50n 0 250n {vrst})
 RRST  vrst_s vrst 100
-VYS   vy_s   0 pwl(0 0 50n 0 250n {vy})
+VYS   vy_s   0 dc {vy} pwl(0 0 50n 0 250n {vy})
 RY    vy_s   vy   100
 
 * VLOG comes from the pixel replica, which has its own feed at the VDD
 * level so that the power figures count its draw.
-VLOGS vlog_s 0 pwl(0 0 50n 0 250n {vdd})
+VLOGS vlog_s 0 dc {vdd} pwl(0 0 50n 0 250n {vdd})
 RLOG  vlog_s vlog_vdd 100
 XVLOG vlog_vdd 0 vlog vlogref
 
 * ---------------------------------------------------------------- currents
 * Each is pulled out of its pin. The threshold sources are shunted by 10 G,
 * because 100 Meg at the 2.3 V of the IBTS pin added 8 % to IBTS.
-ILOG  vlog 0 pwl(0 0 50n 0 250n {ilog_a})
+ILOG  vlog 0 dc {ilog_a} pwl(0 0 50n 0 250n {ilog_a})
 RBLOG vlog 0 100Meg
-IBTS  ibts 0 pwl(0 0 50n 0 250n {ibts_a})
+IBTS  ibts 0 dc {ibts_a} pwl(0 0 50n 0 250n {ibts_a})
 RBTS  ibts 0 10G
-IBTL  ibtl 0 pwl(0 0 50n 0 250n {ibtl_a})
+IBTL  ibtl 0 dc {ibtl_a} pwl(0 0 50n 0 250n {ibtl_a})
 RBTL  ibtl 0 10G

@@ -10,8 +10,7 @@ testmirror_gain: test-mirror gain error at 10 uA into the conveyor
 
 * ---------------------------------------------------------------- supplies and references
 VDD   vdd   0 pwl(0 0 50n 0 250n {vdd})
-VYS   vy_s  0 pwl(0 0 50n 0 250n {vdd - 0.25})
-RY    vy_s  vy 100
+.include references.spice
 IBCCI vdd   ibcci pwl(0 0 50n 0 250n 2.5u)
 RBCCI ibcci 0 100Meg
 
