@@ -21,13 +21,16 @@ CORNER_TEXT = {
 
 # block, bench, sweep
 RUNS = [
-    ("pixel",       "pixel_log",          None),
+    ("pixel",       "pixel_pedestal",     None),
+    ("pixel",       "pixel_transfer",     None),
+    ("vlogref",     "vlogref",            None),
     ("testmirror",  "testmirror_gain",    None),
     ("cci",         "cci_bus",            None),
     ("cci",         "cci_startup",        "ibus=0,1u"),
     ("srmem_pair",  "srmem_error",        None),
     ("integrator",  "integrator_loop",    None),
     ("integrator",  "integrator_startup", None),
+    ("integrator",  "integrator_windows", None),
     ("comparator",  "comparator_offset",  None),
     ("column",      "column_flag",        "iph=10p,500n"),
 ]
