@@ -46,8 +46,9 @@ column: seq
 crossings: seq
 	$(PYTHON) scripts/crossings.py
 
-signoff: seq
+signoff: seq layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/srmem_pair.toml
 
 pending:
 	cat signoff/pending

@@ -100,22 +100,64 @@ threshold, so its flag rested on the integrator's error. IBTL was raised to
 3 uA. By hand, with 10 uA/V of readout gain and the 1.1 uA offset, that
 puts the level crossing near 260 pA, where the slope is about 0.55 uA. Only
 100 pA and 400 pA were simulated near it, and both are flagged linear at
-every corner. The release step itself remains, because the reset
-transistor must stay wide to hold the hard reset at ss, -20 C and 3.0 V.
+every corner. The pixel of 2.3 and the thresholds of 2.6 replace this
+setting.
 
 2.2 Log range at the slow, cold corner
 --------------------------------------
-With VLOG 1.65 V below VDD at every corner, the readout transistor nears
-cut-off in the log region at ss and -20 C, and 50 nA and 500 nA give the
-same current (pixel_log, log_step_ua of -0.02 uA). This is open and listed
-in signoff/pending. A VLOG derived from a replica of the reset and readout
-transistors is the planned fix.
+With VLOG 1.65 V below VDD at every corner, the readout transistor neared
+cut-off in the log region at ss and -20 C, and 50 nA and 500 nA gave the
+same current (pixel_log, log_step_ua of -0.02 uA). VLOG now comes from the
+replica cell vlogref: a diode-connected copy of the readout transistor
+from VDD and two copies of the reset transistor down to VLOG, with 1 uA
+pulled out of VLOG. A 500 nA pixel then settles with its readout
+transistor at the replica's gate voltage, about 1 uA at every corner, so
+both thresholds and the temperature move VLOG and not the log range.
+log_step now reads 0.98 to 1.11 uA and the knee 0.97 to 1.10 nA at tt,
+ss_cold and ff_hot (pixel_log and pixel_transfer, schematic).
 
-2.3 Reset transistor size
--------------------------
-A 3/0.4 um reset transistor left the photodiode 31 mV above VRST at 500 nA
-at ss, -20 C and 3.0 V, where body effect leaves it about 0.1 V of
-overdrive. It is 12/0.4 um in two fingers.
+2.3 Reset transistor size and the release pedestal
+--------------------------------------------------
+A 3/0.4 um reset transistor in the VDD well left the photodiode 31 mV above
+VRST at 500 nA at ss, -20 C and 3.0 V, where body effect left it about
+0.1 V of overdrive, so it was made 12/0.4 um. Its channel charge then
+lifted PD by 106 to 117 mV at the release, a pedestal of 1.1 to 1.4 uA in
+every linear I_DR. A 5 ns release of the wide device still left 0.85 to
+1.06 uA, 30 fF more on PD 0.42 to 0.63 uA, and a 1 us release edge a 59 to
+74 mV step (single runs, not repeated in CI).
+
+The reset transistor now sits in its own n-well tied to PD. Free of body
+effect it holds the hard reset with a 1/0.4 um device (reset_error at most
+6.3 mV), and the pedestal is 0.12 to 0.31 uA at the three corners, with a
+sigma of 5.5 nA over 30 samples at tt (pixel_pedestal, schematic). The
+kit has no model of that well's junction to the substrate, which adds to
+the PD capacitance and is left out. A run with 6 fF added moved the knee
+to 1.15 nA at ss_cold and 1.32 nA at ff_hot.
+
+2.4 Replica reservoir at power-up
+---------------------------------
+The reservoir capacitor of VLOG, which supplies the RSTG driver at each
+release, was first tied to VDD. At power-up it followed VDD, and only the
+1 uA reference pulled it down, so VLOG was still 104 mV off at ss_cold 2 us
+after the first release (vlogref bench). Tied to VSS it settles within
+0.1 mV.
+
+2.5 Shared VY feed in multi-pixel benches
+-----------------------------------------
+With 13 conveyors on one 100 ohm VY feed, VY moved with the pixel currents
+and I_R rose from 10.30 to 10.71 uA at tt (pixel_transfer). Each conveyor
+now has its own 100 ohm from the VY source.
+
+2.6 Level and slope thresholds
+------------------------------
+The PD node is now about 36 fF, so the linear gain fell to about 6 uA per
+nA and the pixel whose I_DR crosses IBTL moved to about half the knee. The
+weakest linear pixel is the one at that crossing, where the level
+comparison is undecided and the slope decision alone flags it. With IBTL at
+3.5 uA the crossing is 550 pA at tt, 520 pA at ss_cold and 600 pA at ff_hot,
+and the integrator reads 58 to 64 mV at the slope decision there (column_flag
+at each crossing, schematic, with the integrator before its power cut),
+against three times the 8 mV comparator offset and the 10 mV window error.
 
 3. Current conveyor and test mirror
 ===================================
@@ -152,6 +194,28 @@ ITEST calibration fits each column's gain through this mirror, so its own
 error stays in every calibrated pixel reading. The pair is now 250/5, with
 the same width-to-length ratio and 7.8 times the area, and reads 0.83 %.
 
+3.6 Conveyor benches at their operating point
+----------------------------------------------
+The parked memory's storage gates in cci_bus and cci_step have no DC path,
+so both benches fell back to a transient operating point. Node sets helped
+at tt and ss_cold only. The benches now ramp the supply, references and
+bias from zero, so the operating point is the powered-down one.
+
+3.7 Conveyor bias current
+-------------------------
+The conveyor drew 13.46 uA against its 12 uA budget. The cascode-gate
+branches now run at a quarter and the bias diode at half of the pin
+current, and the X, Y and Z sources are 48/2 um at about 1.9 uA. It draws
+11.5 uA with the pin, and the X and Y sources keep 0.15 V above their
+saturation voltage at ss_cold.
+
+3.8 Test mirror after power-up
+------------------------------
+With ITEST at zero the gate of the 250/5 um mirror sits near VDD, and 1 uA
+pulls it down over several microseconds. cci_bus read 0.23 uA at the
+output 1.5 us after ITEST reached 1 uA. The bench holds 1 uA for 7 us, and a
+tester that starts a test frame from zero ITEST must allow that time.
+
 4. Current memory
 =================
 
@@ -179,6 +243,25 @@ The memory showed 13 to 20 nA of droop over 10 us at 85 C, which scales with
 ngspice's gmin across the open coarse switch. With gmin at 1e-15 it is
 about 0.1 nA. The benches keep the default gmin, so their figures carry up
 to about 5 nA of this artefact.
+
+4.5 Storage capacitors of the drawn pair
+----------------------------------------
+In the first drawing the MIM capacitors of S and D stood 2.2 um apart, and
+their top plates coupled GN_S to GN_D by 1.25 fF and GP_S to GP_D by
+1.18 fF, so writing D disturbed the held gates of S. On the extracted pair
+memory_error rose to 11.0 nA at tt and 36.3 nA at fs_cold, and
+memory_pattern to 39.0 nA at ff_hot. With those couplings deleted from the
+extracted netlist the tt error fell to 3.2 nA. The capacitors now stand
+5.24 um apart with a TopMetal1 strip on the bottom-plate rail between them.
+The couplings are 0.26 and 0.34 fF, and the errors are back near the
+schematic's.
+
+4.6 Fine units
+--------------
+The fine transistor of each memory and the VJ reference are two 1/2 um
+units in parallel, so that they can be placed common-centroid. The
+narrow-width effect of the 1 um units moved the schematic error by up to
+5 nA (srmem_error, ss_cold 12.9 to 18.3 nA).
 
 5. Integrator and comparator
 ============================
@@ -233,13 +316,46 @@ hold is closed. With both inputs floating the input sensing drove them
 24 to 30 mV and the column flags are right at every corner, 400 pA
 included. The error is still above the 10 mV row, because the output sense
 pairs lose gain at large swing and, at 3.0 V, headroom. Narrower sense pairs
-met the row at tt but gave 68 mV at ss_cold. Level-shifted sense pairs are
-the next attempt. The integrator now draws about 169 uA at tt.
+met the row at tt but gave 68 mV at ss_cold. The integrator then drew about
+169 uA at tt. The cause turned out to be an offset of the sense pairs,
+which 5.8 describes.
 
 5.7 Input excursion
 -------------------
 The R2 row holds INA and INB within 20 mV of VCMI inside every window. The
 first cut reached 80 to 146 mV over the readout, and the doubled tail about
-40 mV inside the windows at tt. A larger tail costs power that the 0.7 mW
-row does not leave, since the column already draws 0.67 to 0.69 mW at tt.
-The row is listed as unmet.
+40 mV inside the windows at tt. The centred sense pairs of 5.8, with a
+480/0.5 um input pair on a 68 uA tail, read 36.6 to 44.4 mV. The driven
+pair must take 2I/gm of input to deliver a 10 uA window, 28 mV at the
+0.72 mS of each input device at tt and 19 mV even for an ideal
+weak-inversion pair on this tail, before the held side, its switch and
+VCMI add 5 to 10 mV. 20 mV would take about 2.5 times the tail, 0.35 mW
+more, past the power row. After these three attempts the row is listed as
+unmet and out of reach with a single-stage OTA.
+
+5.8 Sense pairs off centre
+--------------------------
+A 4 um load finger against 3 um sink fingers gave a current ratio of 6.96
+in place of 6.75, which left the common-mode sense pairs 30 mV off centre.
+The output common mode then moved 16.7 mV at 1 V of V_OD, which became
+about four times that in slope error. Twelve sink fingers against one load
+finger of the same size took the slope error from 28 to 7.8 mV at tt
+(integrator_windows).
+
+5.9 Bias-pin shunt in the slope bench
+-------------------------------------
+A 100 Mohm shunt on the IBTS pin, which sits near 2.3 V, added 23 nA (8 %)
+to the slope threshold and took 2.2 mV off V_OD at tt. The threshold
+sources of every bench are now shunted by 10 Gohm or not at all.
+
+5.10 Integrator power
+---------------------
+The integrator drew 168.6 uA. The tail is now 68 uA, the tops 17 uA, the
+cascode-gate bias a quarter and the bias diode half of the pin current, the
+common-mode sense tails are halved and the VCMI follower runs at 6 uA, for
+134 uA in all. Bias devices of 1 and 2 um width at a quarter of the pin
+current carried about 5 % more in every copy, so the bias diode keeps the
+tail's 4 um finger. The VCMI follower's output resistance is 240 to 270 ohm
+at the three corners. slope_error reads 2.8 to 7.5 mV, and about 5.7 mV of
+the ss_cold figure is the +10 % of cap_cmim at wcs against the bench's
+nominal 10 pF.

@@ -37,16 +37,20 @@ RUNS = [
 
 
 def split_output(text, bench):
-    """Figure lines of the bench and row lines, in the order printed."""
-    figures, rows = [], []
+    """Figure lines, row lines and the netlists that signoff names."""
+    figures, rows, netlists = [], [], ""
     for line in text.splitlines():
         if line.startswith(bench + " "):
             figures.append(line[len(bench) + 1:])
         elif line.startswith("row "):
             rows.append(line[4:])
+        elif line.startswith("Not a sign-off. "):
+            netlists = line[len("Not a sign-off. "):].split("; runs in")[0]
     if not figures:
         raise ValueError("%s printed no figures" % bench)
-    return figures, rows
+    if not netlists:
+        raise ValueError("%s named no netlists" % bench)
+    return figures, rows, netlists
 
 
 def run(bench, sweep, jobs):
@@ -80,13 +84,14 @@ def main():
     for block, bench, sweep in RUNS:
         command, text = run(bench, sweep, args.jobs)
         try:
-            figures, rows = split_output(text, bench)
+            figures, rows, netlists = split_output(text, bench)
         except ValueError as error:
             failed += 1
-            figures, rows = ["did not run: %s" % error] + text.splitlines()[-5:], []
+            figures, rows, netlists = ["did not run: %s" % error] + text.splitlines()[-5:], [], "unknown"
         title = "%s, %s" % (block, bench)
-        sections.append("%s\n%s\n\nRun: ``%s``\n\nFigures (schematic):\n\n::\n\n%s\n\nRows:\n\n::\n\n%s\n"
-                        % (title, "-" * len(title), command, literal(figures), literal(rows)))
+        sections.append("%s\n%s\n\nRun: ``%s``\n\nNetlists, as signoff names them: %s. Any cell not\n"
+                        "named there is extracted.\n\nFigures:\n\n::\n\n%s\n\nRows:\n\n::\n\n%s\n"
+                        % (title, "-" * len(title), command, netlists, literal(figures), literal(rows)))
         print("%-12s %-20s %d figure lines, %d rows" % (block, bench, len(figures), len(rows)))
         sys.stdout.flush()
 
@@ -98,7 +103,11 @@ This file is written by ``make crossings`` (scripts/crossings.py) and is
 not edited by hand. It was made at commit %s on %s. Each block's shortest
 bench was run once at each crossing below, outside CI, and every figure and
 row verdict that signoff printed is kept here, misses included. The rows are
-judged against the specification's limits.
+judged against the specification's limits. ``signoff sim`` judges every row
+of a bench on every run it made, also at light levels and corners that the
+row does not name, so a verdict below may concern a run outside its row
+(full_scale at 10 pA, the crossing rows away from their levels, the power
+rows away from tt). The design notes discuss the misses that apply.
 
 The following table gives the crossings.
 

@@ -14,12 +14,13 @@ cci_bus ss_hot_3v0: deviation_mv=2.5
 cci_bus_extra ss_hot_3v0: deviation_mv=99
 cci_bus ff_hot_wcs: deviation_mv=31.2
 row bus_voltage, missed on the schematic: 31.2 mV (at most 30) at ff_hot_wcs
-Not a sign-off.
+Not a sign-off. Schematic of testmirror, cci; runs in build/crossings/cci_bus/spec
 """
 
 
 def test_figures_and_rows_in_order():
-    figures, rows = crossings.split_output(OUTPUT, "cci_bus")
+    figures, rows, netlists = crossings.split_output(OUTPUT, "cci_bus")
+    assert netlists == "Schematic of testmirror, cci"
     assert figures == ["ss_hot_3v0: deviation_mv=2.5", "ff_hot_wcs: deviation_mv=31.2"]
     assert rows == ["bus_voltage, missed on the schematic: 31.2 mV (at most 30) at ff_hot_wcs"]
 
@@ -29,3 +30,8 @@ def test_no_figures_fails():
         crossings.split_output("row bus_voltage, not measured\n", "cci_bus")
     with pytest.raises(ValueError):
         crossings.split_output("", "cci_bus")
+
+
+def test_no_netlist_line_fails():
+    with pytest.raises(ValueError):
+        crossings.split_output(OUTPUT.splitlines()[0] + "\n", "cci_bus")
