@@ -256,12 +256,34 @@ extracted netlist the tt error fell to 3.2 nA. The capacitors now stand
 The couplings are 0.26 and 0.34 fF, and the errors are back near the
 schematic's.
 
-4.6 Fine units
+4.6 Coupling onto the fine gate of the drawn pair
+-------------------------------------------------
+The first extraction of the drawn pair gave memory errors of 195 nA (S)
+and 112 nA (D) at tt. The fine gate GN coupled 1.8 fF to the dummy
+switch's gate line, which ran between its two GN strips, and more to FI,
+CO and N beside it. The gates of the three switches on GN now leave from
+the far side of the NMOS row, GN rises in Metal3, and the GN and GP tracks
+run between supply tracks. The keeper-enable track beside N (1.8 fF) and
+N_S beside N_D (6 fF) shifted the read charge, so N is routed only in the
+channel between the rows. FI coupled about 33 nA per fF onto N, and now
+lies lowest in that channel and rises to Metal3 at its gate contact
+(0.2 fF). The extracted errors are within about 2 nA of the schematic's
+(srmem_error through signoff/srmem_pair.toml, every corner).
+
+4.7 Fine units
 --------------
 The fine transistor of each memory and the VJ reference are two 1/2 um
 units in parallel, so that they can be placed common-centroid. The
 narrow-width effect of the 1 um units moved the schematic error by up to
 5 nA (srmem_error, ss_cold 12.9 to 18.3 nA).
+
+4.8 Junction area of the extracted dummy
+----------------------------------------
+Magic gives the half-size dummy switch, whose source and drain are both
+GN, the Metal1 area and perimeter of the whole GN net as its junction
+(as=1.32p, ps=15.9u in place of 0.102p and 1.28u). The extracted pair
+therefore carries a few fF more junction capacitance and leakage on each
+storage gate than it has, so its figures err on the safe side.
 
 5. Integrator and comparator
 ============================
@@ -359,3 +381,33 @@ tail's 4 um finger. The VCMI follower's output resistance is 240 to 270 ohm
 at the three corners. slope_error reads 2.8 to 7.5 mV, and about 5.7 mV of
 the ss_cold figure is the +10 % of cap_cmim at wcs against the bench's
 nominal 10 pF.
+
+6. Corner crossings
+===================
+
+``make crossings`` runs each block's shortest bench once at ss, 3.0 V,
+85 C; ff, 3.6 V, -20 C; ff, 3.0 V, 85 C; and with passives against
+transistors. Every figure is in the crossings record of the documentation.
+Every block works at every crossing, and two rows are missed there. Both
+are listed in signoff/pending.
+
+6.1 Full scale at ss, 3.0 V, 85 C
+---------------------------------
+I_DR at 500 nA is 6.96 uA, against 8 to 12 uA. The reset current of the
+readout transistor at the fixed 1.7 V of VDD - VRST is 8.06 uA there, and
+13.0 uA at ff, 3.6 V, -20 C, where I_DR at 500 nA is 11.99 uA. The VLOG
+replica holds the 500 nA current near 1 uA at every corner, so I_DR at full
+scale follows the reset current. A VRST derived from a replica of the
+readout transistor at 10 uA would hold it, within the hard-reset limit on
+VRST, but moves the knee with it and is not built.
+
+6.2 Slope error with fast capacitors
+------------------------------------
+integrator_windows reads 15.1 mV with ss devices and bcs capacitors at
+3.0 V and -20 C, against 10 mV. The bench compares V_OD with its ideal on
+the nominal 10 pF. With cap_cmim about 10 % small at bcs, the ideal of the
+pair at 10 and 9.7 uA becomes 33 mV, and the integrator gives 45.1 mV, so
+about 12 mV is its own error. The error is towards a large slope, so a
+settled log pixel, whose ideal is -30 mV at the slope decision, keeps about
+18 mV against the 8 mV comparator offset. The whole column flags right at
+that crossing, which ran pixels at 10 pA and 500 nA only.
