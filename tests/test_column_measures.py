@@ -42,6 +42,33 @@ def test_flag_follows_mode_and_expectation(tmp_path):
     assert figures["flag_ok"] == 1
 
 
+def test_log_flag_reads_the_mode(tmp_path):
+    figures, _ = run(tmp_path)
+    assert figures["log_flag"] == 1
+    figures, _ = run(tmp_path, mode_level=0, expect_log=0)
+    assert figures["log_flag"] == 0
+
+
+def test_decision_outputs_sign_and_scale(tmp_path):
+    figures, _ = run(tmp_path)
+    assert figures["slope_vod_mv"] == pytest.approx(40.0, rel=1e-3)
+    assert figures["level_vod_mv"] == pytest.approx(-70.0, rel=1e-3)
+    figures, _ = run(tmp_path, vod_slope="-15m", vod_level="25m")
+    assert figures["slope_vod_mv"] == pytest.approx(-15.0, rel=1e-3)
+    assert figures["level_vod_mv"] == pytest.approx(25.0, rel=1e-3)
+
+
+def test_check_frame_reads_frame_one(tmp_path):
+    # The output is 7 uA throughout, and the mode rises 0.9 us after t1,
+    # so it is high at the check frame's read, 27.9 us after t0.
+    figures, _ = run(tmp_path)
+    assert figures["check_offset_na"] == pytest.approx(7000.0, rel=1e-3)
+    assert figures["check_flag_ok"] == 0
+    figures, _ = run(tmp_path, idro="-2u", mode_level=0)
+    assert figures["check_offset_na"] == pytest.approx(-2000.0, rel=1e-3)
+    assert figures["check_flag_ok"] == 1
+
+
 def test_power_sums_every_supply(tmp_path):
     figures, _ = run(tmp_path)
     expected = 3.3 * 100e-6 + 1.2 * 10e-6 + 3.05 * 5e-6 + 1.6 * 1e-6 + 1.6 * 2e-6

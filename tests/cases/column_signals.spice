@@ -2,6 +2,7 @@ column_signals: known waveforms on the node names of the column rig
 *----------------------------------------------------------------------
 * column_signals.spice  Known answers for the column measures
 *----------------------------------------------------------------------
+.param t0 = 0
 .param t1 = 1u
 .param frame = 25.3u
 .param vdig = 1.2
@@ -25,6 +26,14 @@ VRSTS vrst_s 0 1.6
 ILDR  vrst_s 0 1u
 VLOGS vlog_s 0 1.6
 ILDL  vlog_s 0 2u
+
+* integrator outputs, +40 mV at the slope decision and -70 mV at the level
+* decision
+.param vod_slope = 40m
+.param vod_level = -70m
+VOUTN outn 0 1.2
+VOUTP outp 0 pwl(0 1.2 {t1 + 21.3u} 1.2 {t1 + 21.4u} {1.2 + vod_slope} {t1 + 21.6u} {1.2 + vod_slope}
++ {t1 + 21.7u} 1.2 {t1 + 26.5u} 1.2 {t1 + 26.6u} {1.2 + vod_level} {t1 + 26.8u} {1.2 + vod_level} {t1 + 26.9u} 1.2)
 
 * mode flag from the sequencer
 VMODE mode_a 0 pwl(0 0 {t1 + 26.8u} 0 {t1 + 26.81u} {mode_level})
@@ -51,4 +60,5 @@ VINA ina 0 pwl(0 0.9 {t1 + 20.4u} 0.9 {t1 + 20.5u} {0.9 + ina_peak} {t1 + 20.6u}
 .tran 20n {t1 + 28.2u}
 .include ../../benches/column_flag_measures.spice
 .include ../../benches/column_test_measures.spice
+.include ../../benches/column_check_measures.spice
 .end
