@@ -8,10 +8,11 @@ biolinlog design notes
 =======================
 
 Each note records a failure met while the column was designed, its cause
-and the fix. Every figure is from the schematic. Figures of the design as it
-now stands come from the recorded run of .ci/run on commit 7f43f8a. Figures
-of a failure before its fix come from single-bench runs with ``signoff sim``
-at the corner named, made while designing, which CI does not repeat.
+and the fix. Every figure is from the schematic, except those of the drawn
+memory pair, which say extracted. Figures of the design as it now stands
+come from the recorded run of .ci/run on commit 131ef8f. Figures of a
+failure before its fix come from single-bench runs with ``signoff sim`` at
+the corner named, made while designing, which CI does not repeat.
 
 1. Whole-column testbench
 =========================

@@ -13,8 +13,9 @@ a reading of the plan alone. Each finding below was shown with a failing
 case. The table gives the case, its severity, the fix taken into the
 design, and the test or run that covers it. The last column says whether
 that test exists in the project now and what it showed. Figures in that
-column are from the schematic, in the recorded run of .ci/run on commit
-7f43f8a.
+column are from the recorded run of .ci/run on commit 131ef8f, with the
+memory pair extracted from its layout in every bench that holds it and
+every other block from its schematic.
 
 1. Findings of the first review
 ===============================
@@ -39,9 +40,10 @@ The following table lists the findings of the first review.
      - Every window starts with a one-period reset and a one-period gap,
        and the integrator is held in reset from power-up until its first
        window, all in the sequencer.
-     - column_flag and column_test judge a frame that follows a full-scale
-       test frame. Both exist, and every flag and test readout is right at
-       every corner in the recorded CI run.
+     - column_flag and column_test judge a frame that follows a test frame
+       at 10 uA. Both exist, and every flag and test readout is right at
+       every corner in the recorded CI run. Until this run frame 1 read the
+       judged ITEST in place of 10 uA (design notes, 1.7).
    * - R2
      - high
      - The held input sank the whole window current through a replica
@@ -49,17 +51,18 @@ The following table lists the findings of the first review.
        inputs driven in Level the input common mode ramped.
      - VCMI is buffered by a flipped-voltage follower, and Level integrates
        D and IBTL in two single-sided windows.
-     - srmem_error with the integrator as load (met, 15 nA worst), and
-       the project row input_excursion on column_flag (largest distance of
-       INA or INB from VCMI inside the windows, at most 20 mV). The row is
-       missed at 38 to 46 mV and listed in signoff/pending.
+     - srmem_error with the integrator as load (met, 25.7 nA worst on the
+       extracted pair), and the project row input_excursion on column_flag
+       (largest distance of INA or INB from VCMI inside the windows, at most
+       20 mV). The row is missed at 31 to 44 mV and, after three recorded
+       attempts, listed in signoff/pending as out of reach.
    * - R3
      - high
      - A 60 uA folded cascode could not deliver the 15 uA of a Slope window
        that still carried the CCI bias.
      - The CCI removes its bias at Z. The OTA delivers at least 13 uA per
        side. Power was recounted.
-     - power row at tt (met, 0.69 mW) and column_flag at 500 nA (dro_ua
+     - power row at tt (met, 0.608 mW) and column_flag at 500 nA (dro_ua
        and the flag) at every corner. Both exist.
    * - R4
      - high
@@ -70,7 +73,7 @@ The following table lists the findings of the first review.
        10 uA at that level.
      - Project row reset_error on column_flag.reset_error_mv (at most
        10 mV) at every corner and light level. It exists and is met, with
-       9.4 mV at ss_cold and 500 nA. The crossings run is not built yet.
+       6.3 mV at ss_cold and 500 nA, and at most 7.1 mV at the crossings.
    * - R5
      - high
      - The CCI's translinear loop is positive feedback with a return ratio
@@ -93,16 +96,17 @@ The following table lists the findings of the first review.
        input 0.72 V, which cost 2 to 3 % of full scale.
      - Wide-swing mirror input held at the output's 0.25 V, overdrive at
        most 0.1 V.
-     - column_test error_pct_fs at every corner. It exists. The crossings
-       run is not built yet.
+     - column_test error_pct_fs at every corner. It exists and is met. The
+       test mirror's gain error is at most 0.006 % at every crossing.
    * - R8
      - medium
      - A fine storage gate small enough to settle in 10 ns injects about
        400 nA.
      - Fine settling is budgeted at 200 ns, the fine storage gate is at
        least 0.4 pF, and the fine switch has a half-size dummy.
-     - srmem_error and srmem_pattern at every corner. Both exist. The memory
-       pair's own configuration with sf and fs waits for its layout.
+     - srmem_error and srmem_pattern at every corner, on the extracted
+       pair, and srmem_error in the pair's own configuration with sf and fs.
+       All exist and are met (25.7 nA at worst).
    * - R9
      - medium
      - With both inputs driven in Level the gain was 0.05 V/uA, so the
@@ -119,7 +123,8 @@ The following table lists the findings of the first review.
        analog nodes. The comparator is clocked twice a frame.
      - CPU time of each whole-column run, taken from the run logs and
        recorded in the CPU time record of the documentation with the CPU
-       time of the whole CI run (101 CPU-min, 13 min on 8 cores).
+       time of the whole CI run (144.8 CPU-min, 20.7 min on 8 cores). One
+       column_switch run is over its budget.
    * - R11
      - low
      - Pixel kTC and memory sampling noise add to about 12.5 nA, above a
@@ -167,11 +172,10 @@ was run or checked on the design as it now stands.
      - With VLOG tuned at tt and following only VDD, the log range
        collapses at ss and -20 C, where 50 nA and 500 nA give nearly the
        same I_DR while every row passes.
-     - Open. VLOG must come from a replica of the reset and readout
-       transistors, or be retuned at each corner.
+     - VLOG comes from the replica cell vlogref (C1).
      - Project row log_step on pixel_log (smaller of the two decade steps
-       of I_DR from 5 to 500 nA) at every corner. It exists and fails at
-       ss_cold, and is listed in signoff/pending.
+       of I_DR from 5 to 500 nA) at every corner. It exists and is met,
+       0.98 uA at worst.
    * - S4
      - medium
      - No run needs the SLOPE decision to report a linear pixel, so a
@@ -179,6 +183,115 @@ was run or checked on the design as it now stands.
        are flagged log.
      - Project row mode_flag_400p (column_flag at 400 pA must be linear)
        at every corner.
-     - The row exists and is met at every corner, after the integrator fix
-       of the design notes. The planted stuck-SLOPE logic fault is not built
-       yet and is listed in signoff/pending.
+     - The row exists and is met at every corner. Since the pixel change of
+       C1 a 400 pA pixel lies below IBTL, so the slope decision is now
+       exercised by the crossing rows of C6. The planted stuck-SLOPE logic
+       fault is not built yet and is listed in signoff/pending.
+
+3. Cases of the review of the first cut
+=======================================
+
+The cases below came from a review of the first cut, with its simulated
+figures. The figures in the last column are from the recorded CI run named
+at the top of this file, schematic unless the column says extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run, and its state
+   * - C1
+     - high
+     - At ss, 3.0 V and -20 C the log range collapsed, with I_DR from 9.71
+       to 10.02 uA between 2 and 500 nA, because the photodiode stack left
+       the readout transistor below its threshold.
+     - The reset transistor sits in its own well tied to PD, so it is free
+       of body effect and 1 um wide. PD carries a 10 fF cap_cmim trim (about
+       36 fF in all), and VLOG comes from the replica cell vlogref, fed by a
+       1 uA bench reference, so that a 500 nA pixel keeps about 1 uA in its
+       readout transistor at every corner.
+     - Row log_step on pixel_log at every corner. It exists and is met at every corner, 0.98 uA at ss_cold.
+   * - C2
+     - high
+     - The transfer moved with the corner, because VLOG followed only VDD.
+       No row judged full scale outside tt.
+     - As C1.
+     - Project rows knee (pixel_transfer, 0.5 to 2 nA) and
+       full_scale_corners (column_flag at 500 nA, 8 to 12 uA) at every
+       corner, and vlog_readout and vlog_recovery on the replica's own bench.
+       All exist and are met at every corner: knee 0.97 to 1.10 nA, I_DR at 500 nA 9.00 to 9.22 uA. At the crossing ss, 3.0 V, 85 C, I_DR at 500 nA is 6.96 uA, a miss listed in signoff/pending.
+   * - C3
+     - medium
+     - The hard-reset release lifted PD by 106 to 117 mV, a pedestal of 1.1
+       to 1.4 uA in every linear I_DR.
+     - The 1 um reset transistor of C1 carries a twelfth of the channel
+       charge.
+     - Project row pedestal (pixel_pedestal, at most 0.5 uA) at every
+       corner, and the stretch row pedestal_spread (30 samples at tt). Both exist and are met, 0.12 to 0.31 uA, and 0.21 to 0.25 uA as the 3-sigma band at tt.
+   * - C4
+     - medium
+     - pixel_log, the whole-column rig and the block benches applied
+       different VLOG and IBTL.
+     - One include, benches/references.spice, sets VRST, VLOG, VY, IBTS and
+       IBTL for every bench that uses them.
+     - Every bench that needs a reference includes it. Every whole-column, pixel, conveyor, memory, test-mirror and loop bench includes it. integrator_windows sets its own IBTS, which is the stimulus it sweeps, and IBTL, which it does not use.
+   * - C5
+     - high
+     - FLAG swung to VDD into the 1.2 V sequencer, bridged at VDD/2.
+     - Down-shifter cell dnshift on VDIG, loaded with the input of a unit
+       standard-cell inverter, bridged at VDIG/2.
+     - column_flag and column_test at every corner. Both run at every corner with the down-shifter, and every flag row is met.
+   * - C6
+     - medium
+     - The weakest linear pixel, with I_DR at IBTL, had about 20 mV of slope
+       margin, about the comparator offset plus the integrator's slope error.
+     - IBTL is 3.5 uA, so the pixel at the crossing moves by about 0.65 uA
+       more than IBTS between samples. The crossing is 550 pA at tt, 520 pA at
+       ss_cold and 600 pA at ff_hot (pixel_transfer).
+     - Project rows crossing_flag and crossing_margin at each corner's
+       crossing level. The margin row asks for 54 mV of integrator output at
+       the slope decision, three times the sum of the 8 mV comparator offset
+       and the 10 mV window error. All six rows exist and are met: the pixel is flagged linear, with 76.5 to 78.8 mV at the slope decision.
+   * - C7
+     - medium
+     - No bench showed the conveyor's start-up from its zero-current state,
+       and two benches reached their operating point only through the
+       transient fallback.
+     - Start-up bench from a supply ramp. Both benches start from a true
+       operating point.
+     - Locked row cci_startup at 0 and 1 uA of bus current at every corner.
+       It exists and is met, 4.1 us at worst. Neither bench falls back to a transient operating point.
+   * - C8
+     - medium
+     - The integrator's loops were measured with both inputs free, a state
+       it never integrates in.
+     - Tian's analysis also with INA held and with INB held, a parked memory
+       current on VCMI.
+     - integrator_pm and cmfb_pm judge all three states at every corner.
+       Both exist and are met: 70.4 deg and 68.4 deg at worst, both in the free state.
+   * - C9
+     - medium
+     - In test frames memory S only stored zero, so a dead S or a stuck
+       slope decision passed the production test.
+     - Odd test frames check memory S. The mirror also feeds sample 2, so S
+       stores ITEST and I_DR is ITEST less the copy in S.
+     - Project rows check_flag (the check frame reads linear, at every
+       corner) and check_offset (its I_DR at 10 uA under the 30 samples of
+       offset_3sigma, within 200 nA). Both exist and are met: the flag is right at every corner, and the offset reads 28.3 nA (mean and 3 sigma) with the extracted pair.
+   * - C10
+     - medium
+     - Power at tt was 0.690 mW of 0.7, with 169 uA in the integrator.
+     - The integrator draws 134 uA (68 uA tail, 17 uA tops, halved common-mode sensing, a 6 uA VCMI follower), and the conveyor 11.5 uA.
+     - Project row power_margin, at most 0.63 mW at tt at every light
+       level. It exists and is met, 0.608 mW at 10 pA. Memory S now holds 10 uA into the judged frame, as after any dark pixel frame, which the first cut's figure did not include.
+   * - C11
+     - medium
+     - The test mirror's own gain spread stays in every calibrated pixel
+       reading.
+     - The mirror pair is 250/5, 7.8 times its former area.
+     - Bench testmirror_gain with row mirror_error at every corner and the
+       stretch row mirror_spread (30 samples at tt, within 1 %). Both exist and are met: 0.006 % at worst, and a 3-sigma spread of 0.83 %.

@@ -9,7 +9,7 @@ logarithmic. A test mirror replaces the pixel in test mode, so every column
 can be calibrated with known currents.
 
 ```
- bench references: VRST VLOG VY (follow VDD)        bias currents: IBCCI IBJ IBOTA IBTS IBTL
+ bench references: VRST VY (follow VDD), VLOG (replica)  bias currents: IBCCI IBJ IBOTA IBTS IBTL
  pixel (3 PMOS) ---SELB--+                                         +--> DRO (delta-reset current)
                          +== bus ==[ CCI ]== Z ==[ memory pair S, D ]==+--> INA/INB --[ integrator ]==[ comparator ]--> FLAG
  ITEST --[1:1 mirror]-TSELB                 (coarse/fine S2I, parked on VCMI)      (cap_cmim, CMFB, VCMI buffer)
@@ -26,41 +26,48 @@ decisions from which the sequencer sets the mode flag.
 
 ## Results
 
-The table gives the main figures of the first cut. Every figure is from the
-schematic (transistors), none from a layout or the model, and all were made
-by one run of `.ci/run` in a clean clone of commit 7f43f8a (`signoff run
-signoff/biolinlog.toml`, corners tt, ss_cold and ff_hot). The whole-column
-figures come from transient runs of the complete column with the
-SystemVerilog sequencer in d_cosim.
+The table gives the main figures of the column. They come from one run of
+`.ci/run` in a clean clone of commit 131ef8f (`signoff run` on
+`signoff/biolinlog.toml`, corners tt, ss_cold and ff_hot, and on
+`signoff/srmem_pair.toml`, which adds sf_hot and fs_cold). The memory pair is
+drawn, and every row that simulates it uses its capacitance extraction
+(marked extracted). Every other block is simulated from its schematic. The
+whole-column figures come from transient runs of the complete column with
+the SystemVerilog sequencer in d_cosim. No figure comes from the model,
+which is not built yet.
 
-| Figure | Limit | Worst figure (where) | State |
-|---|---|---|---|
-| Mode flag at 10 pA, 100 pA, 5 nA, 500 nA | correct | correct at every corner | met |
-| Power per column at tt | at most 0.7 mW | 0.690 mW (10 pA) | met |
-| Delta-reset output at 500 nA, tt | 8 to 12 uA | 9.43 uA | met |
-| Test-mode readout error, ITEST 1 and 9 uA | at most 5 % FS | 0.10 % FS (ss_cold, 9 uA) | met |
-| Column offset, 3-sigma of 30 samples at tt | within 200 nA | 20.5 nA | met (memory not yet extracted) |
-| Memory error at 10 uA, 1 us phases | at most 100 nA | 15.2 nA (ff_hot) | met (memory not yet extracted) |
-| Memory pattern of five currents | at most 100 nA | 23.6 nA (ff_hot) | met |
-| Column-bus voltage from VY, 0 to 10 uA | at most 30 mV | 3.8 mV (ff_hot) | met |
-| CCI overshoot for a 10 % bus step | at most 20 % | 10.1 % (ff_hot, 1 uA) | met |
-| Integrator differential phase margin | at least 55 deg | 75.2 deg (ss_cold) | met |
-| Integrator common-mode phase margin | at least 45 deg | 76.9 deg (ff_hot) | met |
-| Integrator start-up | at most 10 us | 0.39 us (ss_cold) | met |
-| Photodiode against VRST after reset | at most 10 mV | 9.38 mV (ss_cold, 500 nA) | met |
-| Mode flag at 400 pA (linear) | correct | correct at every corner | met |
-| Production flag test, ITEST 1 and 9 uA | correct | correct at every corner | met |
-| Pixel frame then test frame: flag, readout | correct, 5 % FS | correct, 0.09 % FS (ff_hot) | met |
-| Comparator offset, 3-sigma of 30 samples at tt | within 8 mV | 7.24 mV | met |
-| Integrator inputs from VCMI inside the windows | at most 20 mV | 46.0 mV (ss_cold, 10 pA) | missed, open |
-| Slope comparison error of the integrator | at most 10 mV | 29.9 mV (ss_cold) | missed, open |
-| Smallest decade step of the log range | at least 0.2 uA | -0.02 uA (ss_cold) | missed, open |
-| Linearity after calibration, model agreement, dynamic range | 1 % FS, 3 % FS, 90 dB | | model not built |
-| Sequencer bench, reset test, routing and slack | | | not built |
+| Figure | Limit | Worst figure (where) | View | State |
+|---|---|---|---|---|
+| Mode flag at 10 pA, 100 pA, 5 nA, 500 nA | correct | correct at every corner | extracted pair | met |
+| Power per column at tt | at most 0.7 mW, project row 0.63 mW | 0.608 mW (10 pA) | extracted pair | met |
+| Delta-reset output at 500 nA | 8 to 12 uA | 9.00 uA (ff_hot), 9.22 uA at tt | extracted pair | met |
+| Test-mode readout error, ITEST 1 and 9 uA | at most 5 % FS | 0.19 % FS (ss_cold, 9 uA) | extracted pair | met |
+| Column offset, mean and 3-sigma of 30 samples at tt | within 200 nA | 29.2 nA | extracted pair | met |
+| Memory-S check frame at 10 uA, 30 samples at tt | within 200 nA | 28.3 nA | extracted pair | met |
+| Memory error at 10 uA, 1 us phases | at most 100 nA | 25.7 nA (sf_hot) | extracted | met |
+| Memory pattern of five currents | at most 100 nA | 25.3 nA (ss_cold) | extracted | met |
+| Drawn memory pair: DRC, LVS | clean, match | 0 errors, match | layout | met |
+| Column-bus voltage from VY, 0 to 10 uA | at most 30 mV | 3.3 mV (ff_hot) | schematic | met |
+| CCI overshoot for a 10 % bus step | at most 20 % | 10.1 % (ff_hot, 1 uA) | schematic | met |
+| CCI start-up after the supply ramp | at most 10 us | 4.1 us (ff_hot, no bus current) | schematic | met |
+| Integrator differential phase margin, free and both hold states | at least 55 deg | 70.4 deg (ss_cold) | schematic | met |
+| Integrator common-mode phase margin, same states | at least 45 deg | 68.4 deg (ff_hot) | schematic | met |
+| Integrator start-up | at most 10 us | 1.08 us (ff_hot) | schematic | met |
+| Slope comparison error of the integrator | at most 10 mV | 7.5 mV (ss_cold) | schematic | met |
+| Comparator offset, 3-sigma of 30 samples at tt | within 8 mV | 7.24 mV | schematic | met |
+| Smallest decade step of the log range | at least 0.2 uA | 0.98 uA (ss_cold) | schematic | met |
+| Linear-log knee | 0.5 to 2 nA | 0.97 to 1.10 nA | schematic | met |
+| Reset-release pedestal (dark I_DR) | at most 0.5 uA | 0.31 uA (ff_hot), 3-sigma band 0.21 to 0.25 uA at tt | schematic | met |
+| Weakest linear pixel (I_DR at IBTL) flagged linear, slope margin | correct, at least 54 mV | correct, 76.5 mV (ss_cold, 520 pA) | extracted pair | met |
+| Production flag test and memory-S check flag | correct | correct at every corner | extracted pair | met |
+| Test-mirror gain error, and its 3-sigma spread at tt | within 1 % | 0.006 %, spread 0.83 % | schematic | met |
+| Integrator inputs from VCMI inside the windows | at most 20 mV | 43.8 mV (ff_hot, 10 pA) | extracted pair | missed, out of reach |
+| Linearity after calibration, model agreement, dynamic range | 1 % FS, 3 % FS, 90 dB | | model | not built |
+| Sequencer bench, reset test, routing and slack | | | logic | not built |
 
-Every open item and its reason is in `signoff/pending`. The memory pair is
-not drawn yet, so the rows that the specification judges on its extracted
-layout are shown on the schematic.
+Every open item and its reason is in `signoff/pending`, which CI prints,
+among them two misses at the corner crossings (`make crossings`, recorded in
+`doc/crossings.rst`). The CI run took 20.7 min on 8 cores and 144.8 CPU-min.
 
 ## Use
 
@@ -68,29 +75,39 @@ Tools that the project needs and that are not installed by its own files:
 `signoff` (the project's sign-off command; only a last line of
 `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every failure is
 on the list in `signoff/pending`), ngspice 45 with Verilator support
-(`vlnggen`), Verilator, and the IHP SG13G2 PDK under `$PDK_ROOT`. Python
-packages are listed in `requirements.txt`.
+(`vlnggen`), Verilator, KLayout's Python module under `$PYTHON_EXE`, Magic
+and Netgen (which signoff runs for DRC, LVS and extraction), and the IHP
+SG13G2 PDK under `$PDK_ROOT`. Python packages are listed in
+`requirements.txt`.
 
-Main job, a whole-column pixel frame at tt that prints the mode flag and
-the delta-reset output for 10 pA, 100 pA, 5 nA and 500 nA:
+Main job, a whole-column pixel frame at tt for 10 pA, 100 pA, 5 nA and
+500 nA. It prints a line for each light level as its run finishes (flag,
+I_DR, power), and exits non-zero only if a run did not complete:
 
     make column
+
+The drawn memory pair is written to `build/gds/srmem_pair.gds` by
+`make layout`, and `make crossings` runs each block's shortest bench at the
+corner crossings outside CI and rewrites `doc/crossings.rst`.
 
 Tests (builds the sequencer from source and runs the project's own tests):
 
     make test
 
-The whole sign-off, as CI runs it, is `make signoff`, and `.ci/run` does
-everything from a clean clone.
+The whole sign-off, as CI runs it, is `make signoff` (both configurations,
+`signoff/biolinlog.toml` for the column and `signoff/srmem_pair.toml` for
+the drawn pair), and `.ci/run` does everything from a clean clone.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells | One SPICE subcircuit a block, and the column top |
+| layout | KLayout script of the drawn memory pair and its picture |
+| crossings | Configuration of the corner crossings |
 | rtl | Sequencer and its d_cosim wrapper |
 | benches | ngspice testbenches and their measurement scripts |
 | signoff | Sign-off configuration, locked limits and the open items |
 | scripts | Helpers for the documentation |
 | tests | Tests of the project's own measurement code, with their inputs |
-| doc | Design review table, design notes and CPU time record |
+| doc | Design review table, design notes, crossings and CPU time records, layout picture |
