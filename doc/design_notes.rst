@@ -286,6 +286,15 @@ GN, the Metal1 area and perimeter of the whole GN net as its junction
 therefore carries a few fF more junction capacitance and leakage on each
 storage gate than it has, so its figures err on the safe side.
 
+4.9 Wire loads around the drawn pair
+------------------------------------
+The column top carried no estimated load on a net inside the memory pair.
+Its 50 fF on each phase line and its loads on Z, INA, INB and VCMI stand
+for the routes between the level shifters, the conveyor, the pair and the
+integrator, and they stay. The extraction adds the wiring inside the pair:
+9 to 12 fF on each phase line, 5.8 fF on each input, 1.2 fF on each output
+and 13.6 fF on VCMI.
+
 5. Integrator and comparator
 ============================
 
