@@ -36,8 +36,9 @@ RBJ   ibj   0 100Meg
 RBOTA ibota 0 100Meg
 
 * ---------------------------------------------------------------- pixel and test current
-* Frame 1 is a test frame at 10 uA, odd, so it also checks memory S.
-* Frame 2 takes iph or itest.
+* ITEST is 10 uA in frame 1, which is a test frame in column_flag and
+* column_test. As the first frame after reset it is odd and so checks
+* memory S. Frame 2 takes iph or itest.
 XPIX  vdd pd rstg vrst selb bus pixel
 IPH   vdd pd pwl(0 0 50n 0 250n {iph})
 CBUS  bus 0 2p
