@@ -7,17 +7,9 @@ import argparse
 import datetime
 import subprocess
 import sys
+import tomllib
 
 CONFIG = "crossings/crossings.toml"
-CORNERS = ["ss_hot_3v0", "ff_cold_3v6", "ff_hot_3v0", "ss_cold_bcs", "ff_hot_wcs"]
-
-CORNER_TEXT = {
-    "ss_hot_3v0":  "ss, 3.0 V, 85 C, passives wcs",
-    "ff_cold_3v6": "ff, 3.6 V, -20 C, passives bcs",
-    "ff_hot_3v0":  "ff, 3.0 V, 85 C, passives bcs",
-    "ss_cold_bcs": "ss, 3.0 V, -20 C, passives bcs",
-    "ff_hot_wcs":  "ff, 3.6 V, 85 C, passives wcs",
-}
 
 # block, bench, sweep
 RUNS = [
@@ -53,8 +45,19 @@ def split_output(text, bench):
     return figures, rows, netlists
 
 
-def run(bench, sweep, jobs):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(CORNERS),
+def crossing_corners(path=CONFIG):
+    """Name and description of each corner that the crossings file adds."""
+    with open(path, "rb") as handle:
+        corners = tomllib.load(handle).get("corner", [])
+    if not corners:
+        raise ValueError("%s names no corners" % path)
+    return [(corner["name"], "%s, %.1f V, %g C, passives %s"
+             % (corner["process"], corner["vdd"], corner["temp"], corner["res"]))
+            for corner in corners]
+
+
+def run(bench, sweep, corners, jobs):
+    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners),
                "--samples", "0", "-j", str(jobs), "--out", "build/crossings/" + bench]
     if sweep:
         command += ["--at", sweep]
@@ -79,10 +82,11 @@ def main():
     if dirty:
         commit += " with uncommitted changes"
 
+    corners = crossing_corners()
     sections = []
     failed = 0
     for block, bench, sweep in RUNS:
-        command, text = run(bench, sweep, args.jobs)
+        command, text = run(bench, sweep, [name for name, _ in corners], args.jobs)
         try:
             figures, rows, netlists = split_output(text, bench)
         except ValueError as error:
@@ -95,7 +99,7 @@ def main():
         print("%-12s %-20s %d figure lines, %d rows" % (block, bench, len(figures), len(rows)))
         sys.stdout.flush()
 
-    corners = "\n".join("   * - %s\n     - %s" % (name, CORNER_TEXT[name]) for name in CORNERS)
+    corner_rows = "\n".join("   * - %s\n     - %s" % corner for corner in corners)
     head = """Corner crossings
 ================
 
@@ -118,7 +122,7 @@ The following table gives the crossings.
      - Process, supply, temperature and passives
 %s
 
-""" % (commit, datetime.date.today().isoformat(), corners)
+""" % (commit, datetime.date.today().isoformat(), corner_rows)
     with open(args.output, "w") as handle:
         handle.write(head + "\n".join(sections))
     return 1 if failed else 0

@@ -35,3 +35,20 @@ def test_no_figures_fails():
 def test_no_netlist_line_fails():
     with pytest.raises(ValueError):
         crossings.split_output(OUTPUT.splitlines()[0] + "\n", "cci_bus")
+
+
+def test_corner_table_from_the_file():
+    path = os.path.join(os.path.dirname(__file__), "cases", "crossings_corners.toml")
+    assert crossings.crossing_corners(path) == [
+        ("ss_hot_3v0", "ss, 3.0 V, 85 C, passives wcs"),
+        ("ff_cold_3v6", "ff, 3.6 V, -20 C, passives bcs"),
+    ]
+
+
+def test_corner_table_without_corners_fails(tmp_path):
+    path = tmp_path / "empty.toml"
+    path.write_text('include = "signoff/biolinlog.toml"\n')
+    with pytest.raises(ValueError):
+        crossings.crossing_corners(str(path))
+    with pytest.raises(FileNotFoundError):
+        crossings.crossing_corners(str(tmp_path / "missing.toml"))
