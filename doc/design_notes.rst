@@ -87,6 +87,15 @@ down-shifter (two thick-oxide inverters on VDIG) now drives the sequencer's
 input, the testbench loads it with the input of a unit inverter of the
 kit's standard cells, and the bridge switches at VDIG/2.
 
+1.9 Measure that divides by a current from zero
+-----------------------------------------------
+The first testmirror_gain deck computed the gain error inside par() as the
+ratio of the output to the input current. ngspice places such an
+expression in a hidden source, which divided by zero at the start while
+ITEST was still zero, and the run stopped with "timestep too small". The
+deck now averages both currents in plain measures and divides them in a
+param measure, which a deck of this size allows.
+
 2. Pixel and flag thresholds
 ============================
 
