@@ -109,3 +109,10 @@ RQIHB   q_i_hb   p_i_hb   1k
 RQITS   q_i_ts   p_i_ts   1k
 RQITL   q_i_tl   p_i_tl   1k
 RQLAT   q_latch  p_latch  1k
+
+* ---------------------------------------------------------------- simulator
+* Whole-column runs take a relative tolerance of 3e-4 in place of the
+* 1e-4 that every block bench keeps. It cut a column_test run by 29 % and
+* moved its offsets by 0.1 nA. At 1e-3 the transient stopped with
+* "timestep too small".
+.options reltol=3e-4

@@ -96,6 +96,21 @@ ITEST was still zero, and the run stopped with "timestep too small". The
 deck now averages both currents in plain measures and divides them in a
 param measure, which a deck of this size allows.
 
+1.10 Tolerance of the whole-column runs
+--------------------------------------
+With the reltol of 1e-4 that every bench kept, a column_test run at tt
+took 95 s for 14,073 accepted and 4,329 rejected time points, 83 % of it in
+device evaluation, and CI stood at 144.8 of its 150 CPU-min before the model
+and the sequencer's benches. Raising trtol or itl4 changed nothing, so the
+steps are set by the relative tolerance. At 1e-3 the transient stopped with
+"timestep too small" at the photodiode junction, at 3e-4 a column_test run
+took 68 s and its offsets moved by 0.1 nA. The rig now sets 3e-4 for every
+whole-column run and the block benches keep 1e-4. Six runs at the three
+corners (column_flag, column_test, column_switch) were 35 to 42 % shorter,
+and moved I_DR by at most 0.3 nA and the slope V_OD by at most 0.07 mV
+against the CI run on 131ef8f (runs outside CI, schematic with the pair
+extracted).
+
 2. Pixel and flag thresholds
 ============================
 
