@@ -30,3 +30,7 @@
 + || (time > t1 + 25.53u && time < t1 + 26.03u) || (time > t1 + 26.13u && time < t1 + 26.63u)
 + || (time > t1 + 27.13u && time < t1 + 27.63u)) ? 1e3 * max(abs(v(ina) - v(xcol.vcmi)), abs(v(xcol.inb) - v(xcol.vcmi))) : 0')
 + from={t1 + 20.2u} to={t1 + 28.1u}
+
+* current out of the VY pin, over the frame and at its largest
+.meas tran vy_pin_ua      avg par('-1e6 * i(VYS)') from={t1} to={t1 + frame}
+.meas tran vy_pin_peak_ua max par('1e6 * abs(i(VYS))') from={t1} to={t1 + frame}
