@@ -9,7 +9,7 @@ SEQ_SO  := $(BUILD)/seq/seq_cosim.so
 RTL     := rtl/sequencer.sv rtl/seq_cosim.sv
 GDS     := $(BUILD)/gds/srmem_pair.gds
 
-.PHONY: all seq layout test signoff column crossings pending clean
+.PHONY: all seq seq-sim layout test signoff column crossings pending clean
 
 all: seq
 
@@ -25,6 +25,10 @@ $(SEQ_SO): $(RTL)
 	test -f $@ || { cat $(BUILD)/seq/vlnggen.log; exit 1; }
 
 seq: $(SEQ_SO)
+
+# sequencer bench and reset test in Icarus, outside signoff
+seq-sim:
+	$(PYTHON) benches/seq_sim.py --work $(BUILD)/seq_sim
 
 # drawn memory pair, from the kit's PCells
 $(GDS): layout/srmem_pair.py
