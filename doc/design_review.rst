@@ -185,8 +185,10 @@ was run or checked on the design as it now stands.
        at every corner.
      - The row exists and is met at every corner. Since the pixel change of
        C1 a 400 pA pixel lies below IBTL, so the slope decision is now
-       exercised by the crossing rows of C6. The planted stuck-SLOPE logic
-       fault is not built yet and is listed in signoff/pending.
+       exercised by the crossing rows of C6. The planted logic fault
+       sequencer_slope_stuck (the slope decision read as small) fails the
+       sequencer_bench row, whose reference model checks the mode rule
+       against both decisions.
 
 3. Cases of the review of the first cut
 =======================================
