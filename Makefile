@@ -9,7 +9,7 @@ SEQ_SO  := $(BUILD)/seq/seq_cosim.so
 RTL     := rtl/sequencer.sv rtl/seq_cosim.sv
 GDS     := $(BUILD)/gds/srmem_pair.gds
 
-.PHONY: all seq layout test signoff column crossings pending clean
+.PHONY: all seq layout test signoff column crossings flow pending clean
 
 all: seq
 
@@ -45,6 +45,10 @@ column: seq
 # each block's shortest bench at the corner crossings, outside CI
 crossings: seq
 	$(PYTHON) scripts/crossings.py
+
+# sequencer through the stock ORFS flow, rewriting flow/results.txt
+flow:
+	flow/seq_flow.sh --record
 
 signoff: seq layout
 	$(SIGNOFF) run $(CONFIG)
