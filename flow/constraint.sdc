@@ -16,14 +16,14 @@ set_timing_derate -early 0.95
 set_timing_derate -late  1.05
 
 # inputs
-# test_en and rst_n come from chip-level registers on the same clock, with a fifth of the period for their wiring
+# test_en and rst_n come from chip-level registers on clk, with a fifth of the period for their wiring
 set_input_delay -clock clk -max 20 [get_ports {test_en rst_n}]
 set_input_delay -clock clk -min 0  [get_ports {test_en rst_n}]
-# flag follows the latch phase through the comparator and the down-shifter, which settle within half a period
+# flag moves only after the latch phase, through the comparator and the down-shifter, and settles within half a period
 set_input_delay -clock clk -max 50 [get_ports flag]
 set_input_delay -clock clk -min 2  [get_ports flag]
 
 # outputs
-# each phase line crosses a level shifter to its analog switch, given a fifth of the period
+# each phase line drives a level shifter (about 10 fF with its wire), which is given a fifth of the period
 set_output_delay -clock clk -max 20 [all_outputs]
 set_output_delay -clock clk -min 0  [all_outputs]

@@ -161,14 +161,15 @@ def record_text(drc, timings, die, times, sources, versions, cores):
 #----------------------------------------------------------------------
 # results.txt  Routed sequencer figures from the stock ORFS flow
 #----------------------------------------------------------------------
-# Written by flow/seq_flow.sh --record (make flow). Rerun it, never edit.
+# Made by flow/seq_flow.sh --record (make flow). Do not edit.
 
 {'Sources':<24}rtl/sequencer.sv and flow/ at commit {sources}
-{'Flow':<24}stock ORFS Makefile, platform ihp-sg13g2, synthesis to finish, {cores} thread
+{'Flow':<24}stock ORFS Makefile, platform ihp-sg13g2, synthesis to finish
+{'Threads':<24}{cores} (NUM_CORES)
 {'Clock':<24}clk at 100 ns (10 MHz)
 {'Timing':<24}OpenSTA, one Liberty corner a session, propagated clock,
 {'':<24}derate 0.95 early and 1.05 late, RC from the flow's OpenRCX SPEF
-{'':<24}(the platform's typical rules) at both corners
+{'':<24}(the platform's one set of rules) at both corners
 {'Liberty':<24}slow {LIBERTY['slow']}, fast {LIBERTY['fast']}
 {tools}
 
