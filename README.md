@@ -75,9 +75,11 @@ Tools that the project needs and that are not installed by its own files:
 `signoff` (the project's sign-off command; only a last line of
 `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every failure is
 on the list in `signoff/pending`), ngspice 45 with Verilator support
-(`vlnggen`), Verilator, KLayout's Python module under `$PYTHON_EXE`, Magic
-and Netgen (which signoff runs for DRC, LVS and extraction), and the IHP
-SG13G2 PDK under `$PDK_ROOT`. Python packages are listed in
+(`vlnggen`), Verilator, Icarus Verilog 13 (`iverilog`, `vvp`) for the
+sequencer's testbench, OpenROAD, OpenSTA, Yosys and KLayout with
+OpenROAD-flow-scripts under `$FLOW_HOME` for the sequencer's flow, KLayout's
+Python module under `$PYTHON_EXE`, Magic and Netgen (which signoff runs for
+DRC, LVS and extraction), and the IHP SG13G2 PDK under `$PDK_ROOT`. Python packages are listed in
 `requirements.txt`.
 
 Main job, a whole-column pixel frame at tt for 10 pA, 100 pA, 5 nA and
@@ -86,6 +88,9 @@ I_DR, power), and exits non-zero only if a run did not complete:
 
     make column
 
+`make seq-sim` runs the sequencer's self-checking testbench and reset test
+in Icarus, and `make flow` takes the sequencer through the stock
+OpenROAD-flow-scripts flow for ihp-sg13g2 and rewrites `flow/results.txt`.
 The drawn memory pair is written to `build/gds/srmem_pair.gds` by
 `make layout`, and `make crossings` runs each block's shortest bench at the
 corner crossings outside CI and rewrites `doc/crossings.rst`.
@@ -106,6 +111,7 @@ the drawn pair), and `.ci/run` does everything from a clean clone.
 | layout | KLayout script of the drawn memory pair and its picture |
 | crossings | Configuration of the corner crossings |
 | rtl | Sequencer and its d_cosim wrapper |
+| flow | Script, settings and recorded results of the sequencer's OpenROAD flow |
 | benches | ngspice testbenches and their measurement scripts |
 | signoff | Sign-off configuration, locked limits and the open items |
 | scripts | Helpers for the documentation |
