@@ -1,0 +1,59 @@
+*----------------------------------------------------------------------
+* memory_tran_measures.spice  Figures of each memory cycle
+*----------------------------------------------------------------------
+* Cycle k starts at 1 us + k 5 us, and its D is read early in the next.
+* Stored currents are read 2 ns before the edge of the fine phase, held
+* gates 0.1 us after it, and a read current is the charge of its whole
+* window over the window length.
+
+* cycle 0
+.meas tran bus_0       avg v(X) from=2.2u to=3.2u
+.meas tran stored_s_0  find i(vins) at={3.2u-th-2n}
+.meas tran node_s_0    find v(xmem.n_s) at={3.2u-th-2n}
+.meas tran gp_s_0      find v(xmem.gp_s) at=3.3u
+.meas tran gn_s_0      find v(xmem.gn_s) at=3.3u
+.meas tran restore_s_0 find i(vins) at={5.8u-th-2n}
+.meas tran stored_d_0  find i(vind) at={5.8u-th-2n}
+.meas tran node_d_0    find v(xmem.n_d) at={5.8u-th-2n}
+.meas tran gp_d_0      find v(xmem.gp_d) at=5.9u
+.meas tran gn_d_0      find v(xmem.gn_d) at=5.9u
+.meas tran charge_d_0  integ i(voutd) from=6.15u to=6.75u
+.meas tran vod_d_0     find par('v(OUTP) - v(OUTN)') at=6.75u
+.meas tran ina_d_0     avg v(INA) from=6.25u to=6.65u
+.meas tran vcmi_d_0    avg v(VCMI) from=6.25u to=6.65u
+.meas tran vod_t_0     find par('v(OUTP) - v(OUTN)') at=2.85u
+
+* cycle 1
+.meas tran bus_1       avg v(X) from=7.2u to=8.2u
+.meas tran stored_s_1  find i(vins) at={8.2u-th-2n}
+.meas tran node_s_1    find v(xmem.n_s) at={8.2u-th-2n}
+.meas tran gp_s_1      find v(xmem.gp_s) at=8.3u
+.meas tran gn_s_1      find v(xmem.gn_s) at=8.3u
+.meas tran restore_s_1 find i(vins) at={10.8u-th-2n}
+.meas tran stored_d_1  find i(vind) at={10.8u-th-2n}
+.meas tran node_d_1    find v(xmem.n_d) at={10.8u-th-2n}
+.meas tran gp_d_1      find v(xmem.gp_d) at=10.9u
+.meas tran gn_d_1      find v(xmem.gn_d) at=10.9u
+.meas tran charge_d_1  integ i(voutd) from=11.15u to=11.75u
+.meas tran vod_d_1     find par('v(OUTP) - v(OUTN)') at=11.75u
+.meas tran ina_d_1     avg v(INA) from=11.25u to=11.65u
+.meas tran vcmi_d_1    avg v(VCMI) from=11.25u to=11.65u
+.meas tran vod_t_1     find par('v(OUTP) - v(OUTN)') at=7.85u
+
+* cycle 2
+.meas tran bus_2       avg v(X) from=12.2u to=13.2u
+.meas tran stored_s_2  find i(vins) at={13.2u-th-2n}
+.meas tran node_s_2    find v(xmem.n_s) at={13.2u-th-2n}
+.meas tran gp_s_2      find v(xmem.gp_s) at=13.3u
+.meas tran gn_s_2      find v(xmem.gn_s) at=13.3u
+.meas tran restore_s_2 find i(vins) at={15.8u-th-2n}
+.meas tran stored_d_2  find i(vind) at={15.8u-th-2n}
+.meas tran node_d_2    find v(xmem.n_d) at={15.8u-th-2n}
+.meas tran gp_d_2      find v(xmem.gp_d) at=15.9u
+.meas tran gn_d_2      find v(xmem.gn_d) at=15.9u
+.meas tran charge_d_2  integ i(voutd) from=16.15u to=16.75u
+.meas tran vod_d_2     find par('v(OUTP) - v(OUTN)') at=16.75u
+.meas tran ina_d_2     avg v(INA) from=16.25u to=16.65u
+.meas tran vcmi_d_2    avg v(VCMI) from=16.25u to=16.65u
+.meas tran vod_t_2     find par('v(OUTP) - v(OUTN)') at=12.85u
+

@@ -1,0 +1,5 @@
+* typed-in copy of the mismatch constants that the tests need
+.param sg13g2_hv_nmos_delvto_mm  = 0.007
+.param sg13g2_hv_nmos_factuo_mm  = 0.005
+.param sg13g2_hv_pmos_delvto_mm  = 0.0045
+.param sg13g2_hv_pmos_factuo_mm  = 0.004
