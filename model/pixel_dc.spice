@@ -93,11 +93,11 @@ let vrst_v = v(vrst)
 let vlog_v = v(vlog)
 let vy_v   = v(vy)
 print vrst_v vlog_v vy_v
-dc VPDR $&vrst_c $&top_c 10m
+dc VPDR $&vrst_c $&top_c 20m
 wrdata pixel_readout.txt v(pdr) i(VBUSR) v(xpr.mid) v(xr) i(VZR)
 dc VDEC 0 6 0.2
 wrdata pixel_log.txt v(decades) v(pdl) v(vlog)
-dc VPDD $&vrst_c $&top_c 25m
+dc VPDD $&vrst_c $&top_c 100m
 wrdata pixel_dark.txt v(pdd) i(VPDD)
 ac lin 1 1meg 1meg
 wrdata pixel_cap.txt i(VPC0) i(VPC1) i(VPC2) i(VPC3) i(VPC4) i(VPC5) i(VPC6) i(VPC7)
