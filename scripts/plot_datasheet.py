@@ -73,8 +73,11 @@ def transfer_points(spec, corner):
 
 
 def model_transfer(spec, corner):
-    """The model's transfer table at one corner: photocurrent and I_DR in amperes."""
-    path = Path(spec) / "model" / corner / "transfer.txt"
+    """The model's transfer table at one corner: photocurrent and I_DR in amperes.
+
+    The model bench writes the photocurrent in A and I_DR in uA.
+    """
+    path = Path(spec) / "model" / corner / "model_transfer.txt"
     if not path.is_file():
         raise PlotError(f"{path} is missing")
     rows = []
@@ -83,7 +86,7 @@ def model_transfer(spec, corner):
         if not words:
             continue
         try:
-            rows.append((float(words[0]), float(words[1])))
+            rows.append((float(words[0]), 1e-6 * float(words[1])))
         except (ValueError, IndexError):
             raise PlotError(f"{path}: '{line}' is no pair of numbers") from None
     if len(rows) < 2:
@@ -116,20 +119,16 @@ def plot_transfer(spec, out, run, pyplot):
         points = np.array(transfer_points(spec, corner))
         axes.plot(points[:, 0], 1e6 * points[:, 1], "o", color=COLOURS[corner],
                   label=f"{corner}, transistors")
-        try:
-            table = model_transfer(spec, corner)
-        except PlotError:
-            table = None
-        if table is not None:
-            axes.plot(table[:, 0], 1e6 * table[:, 1], "-", color=COLOURS[corner],
-                      label=f"{corner}, model")
+        table = model_transfer(spec, corner)
+        axes.plot(table[:, 0], 1e6 * table[:, 1], "-", color=COLOURS[corner],
+                  label=f"{corner}, model")
     axes.set_xscale("log")
     axes.set_xlabel("Photocurrent (A)")
     axes.set_ylabel("I_DR (uA)")
     axes.set_title("Delta-reset output against photocurrent", fontsize=10)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7)
-    stamp(figure_, run, "whole column: schematic, memory pair extracted; lines: model")
+    stamp(figure_, run, "points: whole column, schematic with the memory pair extracted; lines: model")
     save(figure_, out / "transfer.png")
 
 

@@ -62,10 +62,11 @@ def test_transfer_without_runs_fails(tmp_path):
 def test_model_table(tmp_path):
     folder = tmp_path / "model" / "tt"
     folder.mkdir(parents=True)
-    shutil.copy(CASES / "transfer.txt", folder / "transfer.txt")
+    shutil.copy(CASES / "transfer.txt", folder / "model_transfer.txt")
     table = plots.model_transfer(tmp_path, "tt")
     assert table[1, 1] == pytest.approx(5e-6)
-    shutil.copy(CASES / "transfer_garbled.txt", folder / "transfer.txt")
+    assert table[0, 0] == pytest.approx(1e-11)
+    shutil.copy(CASES / "transfer_garbled.txt", folder / "model_transfer.txt")
     with pytest.raises(plots.PlotError):
         plots.model_transfer(tmp_path, "tt")
 
@@ -82,3 +83,8 @@ def test_memory_error_without_stored_current_fails(tmp_path):
     spec = spec_folder(tmp_path, {"srmem_pattern/tt": "pattern_unstored.log"})
     with pytest.raises(plots.PlotError):
         plots.memory_errors(spec, "tt")
+
+
+def test_missing_model_table_fails(tmp_path):
+    with pytest.raises(plots.PlotError):
+        plots.model_transfer(tmp_path, "tt")
