@@ -445,3 +445,95 @@ about 12 mV is its own error. The error is towards a large slope, so a
 settled log pixel, whose ideal is -30 mV at the slope decision, keeps about
 18 mV against the 8 mV comparator offset. The whole column flags right at
 that crossing, which ran pixels at 10 pA and 500 nA only.
+
+7. Model
+========
+
+The model bench fits the column model to short block decks at the corner
+of its run. The notes below come from building it, with single runs of
+the model bench and its decks at tt unless said otherwise (memory pair
+extracted, every other block schematic).
+
+7.1 Photodiode leakage from gmin
+--------------------------------
+ngspice places its gmin of 1 pS across each of the three junction elements
+of the photodiode model, so a dark PD receives about 5.1 pA (3 pA/V of
+reverse bias) at every temperature. With gmin at 1e-15 S it falls to 1 fA
+at tt and 13 fA at ff_hot (pixel_dc). Every transistor bench therefore
+reads a 10 pA pixel as about 15 pA. The model keeps the leakage so that it
+agrees with the transistors, and the datasheet states it.
+
+7.2 Reset noise of the photodiode
+---------------------------------
+The photodiode model places its junction capacitance behind 5 to 120 kOhm
+of series resistance, so the full-band .noise integral at PD reads 0.64 mV,
+which is kT over only 10 fF. The charge frozen at the reset release spreads
+over the whole PD capacitance within about a nanosecond, so the estimate
+takes kT/C_PD with C_PD from the AC analysis (0.34 mV at tt).
+
+7.3 Operating point of the integrator noise deck
+------------------------------------------------
+With 1 MOhm across each integrating capacitor the operating point failed
+through gmin and source stepping, and the transient fallback took 10 s.
+100 kOhm converges. The noise density below the 160 kHz corner that the
+resistor makes is scaled back up to that of a pure integrator.
+
+7.4 Cost of the memory transient
+--------------------------------
+The first memory transient, with four cycles and a separate read of S,
+took 45 CPU-s at ss_cold. It now runs three 5 us cycles, reads D in the
+next cycle, takes the output of S from its restore current, and steps at
+20 ns. The change from 5 ns to 20 ns steps moved currents by less than
+0.2 nA and V_OD by less than 0.4 mV, and the whole bench takes 31 to 56
+CPU-s a corner.
+
+7.5 The column deck in a command bench
+--------------------------------------
+The first model_check run stopped on an unknown subcircuit vlogref,
+because the column_flag deck includes neither the header nor the netlist
+that signoff adds to a deck bench. model_check now adds both after the
+title line.
+
+7.6 Readout capacitance in the noise deck
+-----------------------------------------
+With the select off, M2 sits in deep triode at zero drain-source voltage,
+so the rule that replaces fully-on switches by their on-resistance also
+replaced M2 in the PD noise deck, and its gate capacitance was lost. C_PD
+is therefore taken from the AC deck, where M2 is kept.
+
+7.7 Integrator noise
+--------------------
+In single-sided windows the common-mode feedback devices dominate the
+output noise (the load XLDR, mirrored twelve times into the sinks, and the
+sense tails). They give 9.6 of the 15.9 nA rms of the column's noise
+estimate at tt. The estimate is above the 15 nA budget of the architecture
+at tt and ff_hot (16.5 nA) and below it at ss_cold. No row holds the
+budget, and the dynamic range is 104.1 dB at worst.
+
+7.8 Resolution of the linearity figure
+--------------------------------------
+The memory and the integrator are characterised at three stored currents
+(0, 5 and 10 uA), so only their curvature enters the model and a cubic
+error in either would not show. The mirror and the conveyor are swept at
+43 currents. The linearity figure is therefore a figure of the mirror and
+conveyor shape with quadratic memory and integrator terms. A fault in the
+test mirror (select with width and length swapped) raised it from
+0.005 % to 71 % FS at tt. Removing both fine-switch dummies in a copy of
+the memory schematic raised memory D's error at zero from 25 to 99 nA and
+the restore offset from 24 to 92 nA, but moved the column's delta-reset
+offset only from 1.7 to 7.5 nA and left the linearity unchanged, because
+the errors of S and D cancel. That fault was not kept, and because the pair
+is simulated from its extraction a schematic edit of it would not reach
+the model in any case.
+
+7.9 Offset spread of the model
+------------------------------
+The model takes the spreads of the pedestal, the column offset and the
+comparator from Pelgrom's law with the kit's mismatch constants, applied to
+M1 and M2 and to the charge of the fine switches. Its 3-sigma column offset
+is 2.8 to 3.7 nA, against 29.2 nA from the 30 mismatch runs of the whole
+column on transistors, so mechanisms that the model leaves out (the
+conveyor's and the memory's own transfer mismatch between frames, the
+coarse switches) dominate. The calibration removes the offset through the
+zero reading whatever its size, so the linearity figure does not depend on
+it.
