@@ -532,8 +532,8 @@ The model takes the spreads of the pedestal, the column offset and the
 comparator from Pelgrom's law with the kit's mismatch constants, applied to
 M1 and M2 and to the charge of the fine switches. Its 3-sigma column offset
 is 2.8 to 3.7 nA, against 29.2 nA from the 30 mismatch runs of the whole
-column on transistors, so mechanisms that the model leaves out (the
-conveyor's and the memory's own transfer mismatch between frames, the
-coarse switches) dominate. The calibration removes the offset through the
+column on transistors, so most of the transistor spread comes from
+mismatch of devices that the model does not hold. Which devices they are
+was not simulated. The calibration removes the offset through the
 zero reading whatever its size, so the linearity figure does not depend on
 it.
