@@ -27,14 +27,16 @@ decisions from which the sequencer sets the mode flag.
 ## Results
 
 The table gives the main figures of the column. They come from one run of
-`.ci/run` in a clean clone of commit 131ef8f (`signoff run` on
+`.ci/run` in a clean clone of commit f01c38e (`signoff run` on
 `signoff/biolinlog.toml`, corners tt, ss_cold and ff_hot, and on
 `signoff/srmem_pair.toml`, which adds sf_hot and fs_cold). The memory pair is
 drawn, and every row that simulates it uses its capacitance extraction
 (marked extracted). Every other block is simulated from its schematic. The
 whole-column figures come from transient runs of the complete column with
-the SystemVerilog sequencer in d_cosim. No figure comes from the model,
-which is not built yet.
+the SystemVerilog sequencer in d_cosim. The model rows come from the Python
+model, fitted in the same run to block simulations at each corner, and its
+noise is an estimate from .noise. The datasheet (`doc/datasheet.rst`) gives
+every figure with its conditions.
 
 | Figure | Limit | Worst figure (where) | View | State |
 |---|---|---|---|---|
@@ -43,7 +45,7 @@ which is not built yet.
 | Delta-reset output at 500 nA | 8 to 12 uA | 9.00 uA (ff_hot), 9.22 uA at tt | extracted pair | met |
 | Test-mode readout error, ITEST 1 and 9 uA | at most 5 % FS | 0.19 % FS (ss_cold, 9 uA) | extracted pair | met |
 | Column offset, mean and 3-sigma of 30 samples at tt | within 200 nA | 29.2 nA | extracted pair | met |
-| Memory-S check frame at 10 uA, 30 samples at tt | within 200 nA | 28.3 nA | extracted pair | met |
+| Memory-S check frame at 10 uA, 30 samples at tt | within 200 nA | 28.2 nA | extracted pair | met |
 | Memory error at 10 uA, 1 us phases | at most 100 nA | 25.7 nA (sf_hot) | extracted | met |
 | Memory pattern of five currents | at most 100 nA | 25.3 nA (ss_cold) | extracted | met |
 | Drawn memory pair: DRC, LVS | clean, match | 0 errors, match | layout | met |
@@ -61,13 +63,18 @@ which is not built yet.
 | Weakest linear pixel (I_DR at IBTL) flagged linear, slope margin | correct, at least 54 mV | correct, 76.5 mV (ss_cold, 520 pA) | extracted pair | met |
 | Production flag test and memory-S check flag | correct | correct at every corner | extracted pair | met |
 | Test-mirror gain error, and its 3-sigma spread at tt | within 1 % | 0.006 %, spread 0.83 % | schematic | met |
-| Integrator inputs from VCMI inside the windows | at most 20 mV | 43.8 mV (ff_hot, 10 pA) | extracted pair | missed, out of reach |
-| Linearity after calibration, model agreement, dynamic range | 1 % FS, 3 % FS, 90 dB | | model | not built |
-| Sequencer bench, reset test, routing and slack | | | logic | not built |
+| Linearity after calibration, ITEST 0 to 10 uA | at most 1 % FS | 0.017 % FS (ff_hot) | model | met |
+| Model against transistors on I_DR at tt, 100 pA and 5 nA | at most 3 % FS | 0.19 % FS (5 nA) | model and extracted pair | met |
+| Intrascene dynamic range (stretch) | at least 90 dB | 104.1 dB (ff_hot) | model, noise estimate | met |
+| Sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL (Icarus) | met |
+| Sequencer routing violations, setup and hold slack at slow and fast with 5 % derate | 0, at least 0 ns | 0, 49.5 ns, 0.13 ns | routed (OpenROAD) | met |
+| Integrator inputs from VCMI inside the windows | at most 20 mV | 43.9 mV (ff_hot, 10 pA) | extracted pair | missed, out of reach |
 
 Every open item and its reason is in `signoff/pending`, which CI prints,
 among them two misses at the corner crossings (`make crossings`, recorded in
-`doc/crossings.rst`). The CI run took 20.7 min on 8 cores and 144.8 CPU-min.
+`doc/crossings.rst`). Four planted faults (two in circuits, two in the
+sequencer) are caught. The CI run took 19.4 min of wall time and 133.5
+CPU-min for the two sign-off runs (`doc/cpu_time.rst`).
 
 ## Use
 
@@ -91,6 +98,11 @@ I_DR, power), and exits non-zero only if a run did not complete:
 `make seq-sim` runs the sequencer's self-checking testbench and reset test
 in Icarus, and `make flow` takes the sequencer through the stock
 OpenROAD-flow-scripts flow for ihp-sg13g2 and rewrites `flow/results.txt`.
+The column model runs as the sign-off bench `model` (`signoff sim
+signoff/biolinlog.toml model --corner tt`), and one column's readings at
+ITEST of 0, 1 and 9 uA turn into its lookup table with
+`python3 model/calibrate.py READINGS TABLE` (formats in the script's
+docstring and in the datasheet).
 The drawn memory pair is written to `build/gds/srmem_pair.gds` by
 `make layout`, and `make crossings` runs each block's shortest bench at the
 corner crossings outside CI and rewrites `doc/crossings.rst`.
@@ -112,8 +124,9 @@ the drawn pair), and `.ci/run` does everything from a clean clone.
 | crossings | Configuration of the corner crossings |
 | rtl | Sequencer and its d_cosim wrapper |
 | flow | Script, settings and recorded results of the sequencer's OpenROAD flow |
+| model | Python model of the column, its block decks, the calibration and the model benches |
 | benches | ngspice testbenches and their measurement scripts |
 | signoff | Sign-off configuration, locked limits and the open items |
-| scripts | Helpers for the documentation |
+| scripts | Scripts that write the documentation's tables and plots |
 | tests | Tests of the project's own measurement code, with their inputs |
-| doc | Design review table, design notes, crossings and CPU time records, layout picture |
+| doc | Datasheet and its plots, design review table, design notes, crossings and CPU time records, layout picture |
