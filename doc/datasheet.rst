@@ -199,3 +199,471 @@ on through sample 2, so S stores ITEST and I_DR is ITEST less the
 copy out of S. At 10 uA the flag must read linear and I_DR must be near
 zero, so a dead memory S or a stuck slope decision fails the production
 test.
+
+4. Electrical characteristics
+=============================
+
+Every figure in this section comes from one run of .ci/run in a clean clone
+of commit f01c38e. The view of each figure is given with it: whole-column
+figures are transient runs of the complete column with the sequencer in
+d_cosim, with the memory pair simulated from its capacitance extraction
+and every other block from its schematic (marked extracted pair). Block
+figures are from the block's own testbench (schematic, or extracted for the
+pair). Model figures come from the Python model, fitted in the same run to
+short block simulations at the corner of the run. Corners are tt (3.3 V,
+27 C), ss_cold (3.0 V, -20 C, passives wcs) and ff_hot (3.6 V, 85 C,
+passives bcs). Limits are the specification's, or the project's own where
+marked.
+
+4.1 Whole column
+----------------
+
+The following table gives the whole-column figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 18 26 12
+
+   * - Parameter
+     - Limit
+     - Figure (worst, where)
+     - View
+   * - Mode flag at 10 pA, 100 pA, 5 nA and 500 nA
+     - correct
+     - correct at every corner
+     - extracted pair
+   * - Weakest linear pixel (I_DR at IBTL: 550, 520, 600 pA)
+     - correct, slope V_OD at least 54 mV (own)
+     - correct, 76.5 mV (ss_cold)
+     - extracted pair
+   * - Power per column, pixel frame
+     - at most 0.7 mW at tt (0.63 mW own)
+     - 0.608 mW (tt, 10 pA), 0.524 to 0.666 mW over the corners
+     - extracted pair
+   * - I_DR at 500 nA
+     - 8 to 12 uA
+     - 9.00 uA (ff_hot), 9.22 uA at tt
+     - extracted pair
+   * - Test-mode readout error, ITEST of 1 and 9 uA, uncalibrated
+     - at most 5 % FS
+     - 0.19 % FS (ss_cold, 9 uA)
+     - extracted pair
+   * - Column offset after delta-reset, mean and 3 sigma of 30 samples at tt
+     - within 200 nA
+     - 29.2 nA
+     - extracted pair
+   * - Memory-S check frame, I_DR at 10 uA, 30 samples at tt
+     - within 200 nA (own)
+     - 28.2 nA
+     - extracted pair
+   * - Photodiode against VRST at the end of reset
+     - at most 10 mV (own)
+     - 6.3 mV (ss_cold, 500 nA)
+     - extracted pair
+   * - Integrator inputs from VCMI inside the windows
+     - at most 20 mV (own)
+     - 43.9 mV (ff_hot, 10 pA), unmet
+     - extracted pair
+   * - Test frame after a 500 nA pixel frame, and the reverse
+     - flag kept, at most 5 % FS
+     - kept, 0.06 % FS
+     - extracted pair
+
+4.2 Blocks
+----------
+
+The following table gives the block figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 18 26 12
+
+   * - Parameter
+     - Limit
+     - Figure (worst, where)
+     - View
+   * - Memory error at 10 uA, 1 us phases, each memory, five corners
+     - at most 100 nA
+     - 25.7 nA (sf_hot)
+     - extracted
+   * - Memory pattern of five currents, 0 to 10 uA
+     - at most 100 nA
+     - 25.3 nA (ss_cold)
+     - extracted
+   * - Column bus from VY, 0 to 10 uA
+     - at most 30 mV
+     - 3.3 mV (ff_hot)
+     - schematic
+   * - Z current overshoot for a 10 % bus step, 2 pF bus
+     - at most 20 %
+     - 10.1 % (ff_hot, 1 uA)
+     - schematic
+   * - Conveyor start-up after the supply ramp
+     - at most 10 us
+     - 4.1 us (ff_hot, no bus current)
+     - schematic
+   * - Integrator phase margin, free and both hold states
+     - at least 55 deg
+     - 70.4 deg (ss_cold)
+     - schematic
+   * - Integrator common-mode phase margin, same states
+     - at least 45 deg
+     - 68.4 deg (ff_hot)
+     - schematic
+   * - Integrator start-up, output common mode within 50 mV
+     - at most 10 us
+     - 1.08 us (ff_hot)
+     - schematic
+   * - Slope comparison error, two single-sided windows
+     - at most 10 mV (own)
+     - 7.5 mV (ss_cold)
+     - schematic
+   * - Comparator offset, mean and 3 sigma of 30 samples at tt
+     - within 8 mV (own)
+     - 7.24 mV
+     - schematic
+   * - Smallest decade step of I_DR from 5 to 500 nA
+     - at least 0.2 uA (own)
+     - 0.98 uA (ss_cold)
+     - schematic
+   * - Linear-log knee
+     - 0.5 to 2 nA (own)
+     - 0.97 (ss_cold) to 1.10 nA
+     - schematic
+   * - Test-mirror gain error at 10 uA, and its 3-sigma spread at tt
+     - within 1 % (own)
+     - 0.006 %, spread 0.83 %
+     - schematic
+
+4.3 Model
+---------
+
+The following table gives the figures of the model. Linearity is judged at
+every corner and the agreement at tt, as the specification states.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 18 26 12
+
+   * - Parameter
+     - Limit
+     - Figure (worst, where)
+     - View
+   * - Linearity after calibration, ITEST 0 to 10 uA, 3-sigma offset included
+     - at most 1 % FS
+     - 0.017 % FS (ff_hot)
+     - model
+   * - Model against transistors on I_DR, 100 pA and 5 nA at tt
+     - at most 3 % FS
+     - 0.19 % FS (5 nA, 7.043 against 7.062 uA)
+     - model, extracted pair
+   * - Intrascene dynamic range
+     - at least 90 dB (stretch)
+     - 104.1 dB (ff_hot)
+     - model, noise estimate
+   * - Uncalibrated square-law error of the pixel
+     - stated
+     - 3.6 % (tt), 5.8 % (ss_cold), 0.20 % (ff_hot)
+     - model
+
+4.4 Sequencer
+-------------
+
+The following table gives the figures of the logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 18 26 12
+
+   * - Parameter
+     - Limit
+     - Figure
+     - View
+   * - Failures of the self-checking testbench against its reference model
+     - 0
+     - 0
+     - RTL, Icarus
+   * - Output bits unknown after reset, 108 cases
+     - 0
+     - 0
+     - RTL, Icarus
+   * - Routing violations in the stock OpenROAD flow
+     - 0
+     - 0
+     - routed
+   * - Worst setup slack, slow and fast Liberty, 5 % derate
+     - at least 0 ns
+     - 49.5 ns (slow)
+     - routed, flow's SPEF
+   * - Worst hold slack, same
+     - at least 0 ns
+     - 0.13 ns (fast)
+     - routed, flow's SPEF
+
+The routed sequencer holds 616 cells (33 registers) and 6537 um2 of cell
+area on a die of 178.5 by 178.5 um (flow/results.txt).
+
+5. Transfer and the flag near the knee
+======================================
+
+Figure 1 gives I_DR against photocurrent at the three corners, with the
+whole-column runs as points and the model as lines. The linear range rises
+at about 5.8 nA of I_DR per pA at tt (model), the knee lies near 1 nA, and
+the log range spans about the top 2.8 uA of the output, with decade steps of
+0.98 uA or more.
+
+.. figure:: plots/transfer.png
+
+   Figure 1. I_DR against photocurrent (CI run on f01c38e). Points: whole
+   column, schematic with the memory pair extracted. Lines: model.
+
+In transistor simulation a dark photodiode node receives about 5 pA, the
+gmin that ngspice places across the photodiode model's junctions, so every
+transistor run at 10 pA reads about 15 pA. The model keeps the same
+leakage so that the two agree. It is a simulator current, not a figure of
+the kit's junction.
+
+The flag changes from linear to log where the slope of the pixel, the
+difference of its two samples less IBTS, falls through zero. Close to that
+point the decision is uncertain by the comparator's 3-sigma offset
+(7.24 mV) and the slope comparison error (7.5 mV). The following table
+gives the band of photocurrent in which the slope V_OD lies within
+14.7 mV of zero, from the model's transfer table (8 points a decade,
+interpolated in log photocurrent).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band
+     - Slope through zero
+     - I_DR in the band
+   * - tt
+     - 1.42 to 1.61 nA
+     - 1.51 nA
+     - 6.42 to 6.49 uA
+   * - ss_cold
+     - 1.25 to 1.53 nA
+     - 1.37 nA
+     - 6.43 to 6.53 uA
+   * - ff_hot
+     - 1.51 to 1.66 nA
+     - 1.58 nA
+     - 6.09 to 6.16 uA
+
+A pixel in the band reaches the log clamp between its two samples. Read
+as linear, it gives a value near the knee level, and its error stays within
+the knee ratio of 20/14 of the integration times. Below the band the level
+decision flags a pixel linear as long as I_DR lies below IBTL, and from the
+IBTL crossing (520 to 600 pA) up to the band the slope decision does it,
+with at least 76 mV of slope V_OD at the crossing.
+
+6. Reset-release pedestal
+=========================
+
+The release of the hard reset couples the reset transistor's channel
+charge onto PD, so every linear-mode I_DR carries a pedestal. The
+following table gives it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - View
+   * - Pedestal, dark pixel (pixel_pedestal)
+     - 0.12 (ss_cold), 0.23 (tt), 0.31 uA (ff_hot), limit 0.5 uA (own)
+     - schematic
+   * - Mean less and plus 3 sigma, 30 samples at tt
+     - 0.213 to 0.246 uA
+     - schematic
+   * - Release step on PD, and pedestal, at tt
+     - 35.5 mV, 0.241 uA
+     - model
+   * - Pedestal sigma at tt (Pelgrom, reset and readout transistors)
+     - 2.8 nA
+     - model
+
+The pedestal is the same in the reset sample and in every signal sample of
+a linear pixel, so it appears as an offset of the linear range. ITEST
+calibration does not see it, because the pixel takes no part in a test
+frame. Its spread sets part of the floor of the intrascene range
+(section 8). The 30 transistor samples at tt give a sigma of 5.6 nA, about
+1 pA of photocurrent at the linear gain, and the model's Pelgrom estimate
+of 2.8 nA covers only the reset and readout transistors, so the model's
+floor is the lower of the two.
+
+7. VY pin current
+=================
+
+The VY pin sources the bus current while a pixel or the test mirror is
+selected. The following table gives it over a pixel frame at tt, from the
+whole-column runs (extracted pair).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Photocurrent
+     - Mean over the frame
+   * - 10 pA
+     - 3.37 uA
+   * - 100 pA
+     - 3.30 uA
+   * - 5 nA
+     - 2.15 uA
+   * - 500 nA
+     - 1.74 uA
+
+The mean falls with light because the readout current of the pixel falls.
+Over the corners it lies between 1.71 and 3.37 uA. The largest current in
+the judged frame, 13.0 to 13.1 uA, flows at its start, while the test
+mirror of the preceding 10 uA test frame is still selected. A VY source
+must therefore hold its level at 13 uA.
+
+8. Noise
+========
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so every noise figure here is an estimate. It comes from .noise
+in separate decks in which every fully-on switch is replaced by its
+on-resistance, integrated over the window of each sample and referred to
+I_DR. The following table gives the estimate at tt (model bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source (estimate)
+     - Noise in I_DR, rms
+   * - Photodiode reset, kT/C on 36 fF
+     - 5.0 nA
+   * - Memory S sampling
+     - 7.8 nA
+   * - Memory D sampling
+     - 8.4 nA
+   * - Integrator, in the window
+     - 9.6 nA
+   * - Integrator, reset
+     - 1.4 nA
+   * - Total
+     - 15.9 nA (15.2 at ss_cold, 16.5 at ff_hot)
+
+The common-mode feedback devices of the integrator give most of its share.
+The total lies above the 15 nA budget of the architecture at tt and
+ff_hot. The floor of the intrascene range is the noise estimate and the
+pedestal spread referred to photocurrent, 2.5 to 3.1 pA, and its top is
+500 nA at every corner, so the dynamic range is 104.1 to 106.0 dB (model,
+with the noise estimate). Taking the pedestal sigma of the 30 transistor
+samples (5.6 nA) in place of the model's 2.8 nA raises the floor at tt from
+2.79 to 2.91 pA, and the range falls from 105.1 to 104.7 dB (root-sum-square
+of the same figures, not a model run).
+
+9. Calibration
+==============
+
+The production tester reads every column in test mode at ITEST of 0, 1
+and 9 uA. The reading at 0 is subtracted first, so the column offset stays
+out of the fit. The rest is fitted to r = gain I / (1 - k I), with r the
+reading less the zero and I in uA, and the calibrated current is
+I = r / (gain + k r). model/calibrate.py does this for one column. A
+missing, repeated, garbled or non-rising reading fails with a message, and
+no table is written.
+
+The readings file holds one line for each ITEST, the ITEST in uA and the
+reading (V_OD of the output window, or any number proportional to it).
+The lookup table holds the column's name, the zero, gain and k, each on a
+line of its own, the line "table", and then one row for every 0.1 uA from
+-0.5 to 12 uA with the raw reading and the current in uA that it stands for.
+The following table gives the calibration figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - View
+   * - Linearity after calibration, ITEST 0 to 10 uA, with the 3-sigma
+       column offset of either sign
+     - 0.005 (tt), 0.005 (ss_cold), 0.017 % FS (ff_hot)
+     - model
+   * - Test-mirror gain error at 10 uA
+     - 0.006 % at worst
+     - schematic
+   * - Test-mirror gain spread, 3 sigma of 30 samples at tt
+     - 0.83 %
+     - schematic
+   * - Pixel-mode accuracy after calibration at full scale
+     - 0.85 % of 10 uA (3 sigma)
+     - mirror spread and model linearity
+
+A pixel reading does not pass through the test mirror, so the mirror's own
+gain error stays in every calibrated pixel reading. The pixel-mode
+accuracy above is the mirror's 3-sigma spread at full scale added to the
+linearity after calibration. The pixel's own square-law response is not
+calibrated either: the readout transistor departs from proportionality by
+up to 3.6 % (tt), 5.8 % (ss_cold) and 0.20 % (ff_hot) between 20 pA and the
+IBTL crossing (model), and this is stated apart from the column's
+calibrated accuracy.
+
+The model characterises the memories and the integrator at three stored
+currents (0, 5 and 10 uA), so a cubic error in them does not enter the
+linearity figure. The memory pattern bench bounds it, since the error of
+either memory stays within 25.3 nA (0.25 % FS) at five currents from 0 to
+10 uA at the three corners (figure 2).
+
+.. figure:: plots/memory_error.png
+
+   Figure 2. Memory error against stored current, srmem_pattern (CI run on
+   f01c38e). Memory pair extracted, conveyor and integrator schematic.
+
+10. Integrator loop
+===================
+
+Figure 3 gives the differential loop gain of the integrator, found by
+Tian's method with both inputs free. The phase margins of both loops in
+every hold state are in section 4.2.
+
+.. figure:: plots/integrator_loop.png
+
+   Figure 3. Integrator differential loop gain (CI run on f01c38e),
+   schematic.
+
+11. Layout of the memory pair
+=============================
+
+The memory pair is drawn by layout/srmem_pair.py from the kit's PCells.
+The coarse PMOS units of S and D are interdigitated common-centroid with
+dummies at both ends, and the fine NMOS units likewise, so that injection
+and feedthrough match between the two memories. The layout is DRC-clean
+and matches its schematic in netgen LVS (signoff/srmem_pair.toml, SIGNOFF
+PASS in the CI run on f01c38e), and every bench that holds the pair
+simulates its capacitance extraction.
+
+.. figure:: srmem_pair_layout.png
+
+   Figure 4. Drawn memory pair (build/gds/srmem_pair.gds, layout).
+
+12. Open items
+==============
+
+The following table gives the figures that are not met. signoff/pending
+holds each with its reason.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Figure
+     - State
+   * - Integrator inputs from VCMI inside the windows
+     - 30.8 to 43.9 mV against 20 mV (own row)
+     - out of reach after three attempts with a single-stage pair
+   * - I_DR at 500 nA at ss, 3.0 V, 85 C (crossing)
+     - 6.96 uA against 8 to 12 uA
+     - listed, not mended
+   * - Slope comparison error, ss devices with bcs capacitors, 3.0 V,
+       -20 C (crossing)
+     - 15.1 mV against 10 mV
+     - listed, not mended
+
+The crossing figures come from one run of make crossings on commit
+5b06cf7, outside CI (schematic with the pair extracted).

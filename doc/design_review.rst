@@ -13,7 +13,7 @@ a reading of the plan alone. Each finding below was shown with a failing
 case. The table gives the case, its severity, the fix taken into the
 design, and the test or run that covers it. The last column says whether
 that test exists in the project now and what it showed. Figures in that
-column are from the recorded run of .ci/run on commit 131ef8f, with the
+column are from the recorded run of .ci/run on commit f01c38e, with the
 memory pair extracted from its layout in every bench that holds it and
 every other block from its schematic.
 
@@ -130,7 +130,10 @@ The following table lists the findings of the first review.
      - Pixel kTC and memory sampling noise add to about 12.5 nA, above a
        10 nA budget.
      - Column noise budget of 15 nA rms.
-     - model dr_db. Not built yet, listed in signoff/pending.
+     - Model bench, stretch row dynamic_range (dr_db), with the noise
+       estimated from .noise. It exists and is met, 104.1 dB at worst
+       (ff_hot). The column noise estimate is 15.2 to 16.5 nA rms, above
+       the 15 nA budget at tt and ff_hot (design notes, 7.7).
 
 2. Cases of the second review
 =============================
@@ -165,8 +168,12 @@ was run or checked on the design as it now stands.
      - The calibration must read ITEST = 0 first, store that offset and
        subtract it before fitting gain and k. The model's linearity figure
        must include the 3-sigma offset.
-     - Not built yet. The rule stands in the pending rows of the model and
-       calibration.
+     - The calibration (model/calibrate.py) reads ITEST of 0 first and
+       subtracts it before the fit, and the model's linearity row adds the
+       3-sigma column offset of each sign before calibrating. The row is
+       met, 0.017 % FS at worst (ff_hot). The model's own 3-sigma offset is
+       2.8 to 3.7 nA, below the 29.2 nA of the transistor runs (design notes,
+       7.9), and the zero reading removes either exactly.
    * - S3
      - high
      - With VLOG tuned at tt and following only VDD, the log range
@@ -283,7 +290,7 @@ at the top of this file, schematic unless the column says extracted.
        stores ITEST and I_DR is ITEST less the copy in S.
      - Project rows check_flag (the check frame reads linear, at every
        corner) and check_offset (its I_DR at 10 uA under the 30 samples of
-       offset_3sigma, within 200 nA). Both exist and are met: the flag is right at every corner, and the offset reads 28.3 nA (mean and 3 sigma) with the extracted pair.
+       offset_3sigma, within 200 nA). Both exist and are met: the flag is right at every corner, and the offset reads 28.2 nA (mean and 3 sigma) with the extracted pair.
    * - C10
      - medium
      - Power at tt was 0.690 mW of 0.7, with 169 uA in the integrator.
@@ -297,3 +304,5 @@ at the top of this file, schematic unless the column says extracted.
      - The mirror pair is 250/5, 7.8 times its former area.
      - Bench testmirror_gain with row mirror_error at every corner and the
        stretch row mirror_spread (30 samples at tt, within 1 %). Both exist and are met: 0.006 % at worst, and a 3-sigma spread of 0.83 %.
+       The datasheet states the pixel-mode accuracy after calibration with
+       that spread (section 9).
