@@ -15,6 +15,15 @@ CASES = Path(__file__).resolve().parent / "cases"
 SCRIPT = ROOT / "benches" / "seq_sim.py"
 
 
+def patched(work, patch):
+    """A copy of the sequencer with one test patch applied, under work."""
+    folder = work / "patched"
+    (folder / "rtl").mkdir(parents=True)
+    (folder / "rtl" / "sequencer.sv").write_text((ROOT / "rtl" / "sequencer.sv").read_text())
+    subprocess.run(["patch", "-s", "-p1", "-d", str(folder), "-i", str(patch)], check=True)
+    return folder / "rtl" / "sequencer.sv"
+
+
 def run_script(work, sequencer=None):
     command = [sys.executable, str(SCRIPT), "--work", str(work)]
     if sequencer is not None:
@@ -31,14 +40,14 @@ def test_sequencer_passes(tmp_path):
 
 
 def test_stuck_slope_decision_fails(tmp_path):
-    done = run_script(tmp_path, CASES / "sequencer_slope_stuck.sv")
+    done = run_script(tmp_path, patched(tmp_path, ROOT / "tests" / "faults" / "sequencer_slope_stuck.patch"))
     assert done.returncode == 0, done.stderr
     assert seq_sim.read_figure(done.stdout, "failures") > 0
     assert "mode is 1, the decisions give 0" in done.stdout
 
 
 def test_register_without_reset_value_fails(tmp_path):
-    done = run_script(tmp_path, CASES / "sequencer_no_reset.sv")
+    done = run_script(tmp_path, patched(tmp_path, CASES / "sequencer_no_reset.patch"))
     assert done.returncode == 0, done.stderr
     assert seq_sim.read_figure(done.stdout, "unknown_after_reset") > 0
 
@@ -51,7 +60,7 @@ def test_missing_sequencer_exits_non_zero(tmp_path):
 
 
 def test_compile_error_exits_non_zero(tmp_path):
-    done = run_script(tmp_path, CASES / "sequencer_garbled.sv")
+    done = run_script(tmp_path, patched(tmp_path, CASES / "sequencer_garbled.patch"))
     assert done.returncode != 0
     assert "iverilog failed" in done.stderr
     assert " = " not in done.stdout
