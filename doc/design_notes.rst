@@ -435,6 +435,17 @@ scale follows the reset current. A VRST derived from a replica of the
 readout transistor at 10 uA would hold it, within the hard-reset limit on
 VRST, but moves the knee with it and is not built.
 
+Three attempts with a fixed VRST were run in pixel_log at ss, 3.0 V, 85 C
+and ff, 3.6 V, -20 C (outside CI, schematic). A readout transistor of
+1.24 um gave 7.90 and 13.49 uA at 500 nA, one of 1.17 um 7.44 and
+12.76 uA, and VY at VDD - 0.28 V 7.71 and 13.20 uA. The reset current
+varies by 1.61 times between the two crossings and the row allows 1.44, so
+every such change only moves the miss from one end to the other. A fourth
+run forced VRST to VDD - 1.95 V and VDD - 1.45 V at the two crossings, as a
+tracking VRST would. I_DR at 500 nA was then 8.71 and 8.66 uA, but the
+photodiode ended the reset 10.8 mV from VRST (the row allows 10 mV) and
+pixel_transfer put the knee at 1.57 and 0.60 nA.
+
 6.2 Slope error with fast capacitors
 ------------------------------------
 integrator_windows reads 15.1 mV with ss devices and bcs capacitors at
@@ -445,6 +456,14 @@ about 12 mV is its own error. The error is towards a large slope, so a
 settled log pixel, whose ideal is -30 mV at the slope decision, keeps about
 18 mV against the 8 mV comparator offset. The whole column flags right at
 that crossing, which ran pixels at 10 pA and 500 nA only.
+
+The integrator's bias was varied in integrator_windows (outside CI,
+schematic). More bias made the error larger, 27.7 mV at 4.5 uA of IBOTA
+and 58.4 mV at 5 uA. Less bias made it smaller there but larger at ss,
+3.0 V, 85 C, where the present 4 uA gives 9.3 mV: 3.6 uA gave 11.2 mV at
+the bcs crossing, 3.4 uA 9.95 and 10.7 mV, and 3.2 uA 8.6 and 11.1 mV. The
+bias alone therefore trades one crossing against the other, and the
+design keeps 4 uA.
 
 7. Model
 ========
