@@ -659,11 +659,13 @@ holds each with its reason.
      - out of reach after three attempts with a single-stage pair
    * - I_DR at 500 nA at ss, 3.0 V, 85 C (crossing)
      - 6.96 uA against 8 to 12 uA
-     - listed, not mended
+     - unmet after four recorded attempts, needs a VRST that tracks the
+       readout transistor
    * - Slope comparison error, ss devices with bcs capacitors, 3.0 V,
        -20 C (crossing)
      - 15.1 mV against 10 mV
-     - listed, not mended
+     - unmet after five recorded attempts on the integrator's bias
 
 The crossing figures come from one run of make crossings on commit
-5b06cf7, outside CI (schematic with the pair extracted).
+5b06cf7, outside CI (schematic with the pair extracted), and the attempts
+from single block runs outside CI that the design notes list.
