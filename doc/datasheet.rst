@@ -265,7 +265,7 @@ The following table gives the whole-column figures.
      - 43.9 mV (ff_hot, 10 pA), unmet
      - extracted pair
    * - Test frame after a 500 nA pixel frame, and the reverse
-     - flag kept, at most 5 % FS
+     - flag kept, at most 5 % FS (own)
      - kept, 0.06 % FS
      - extracted pair
 
