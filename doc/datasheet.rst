@@ -640,7 +640,9 @@ simulates its capacitance extraction.
 
 .. figure:: srmem_pair_layout.png
 
-   Figure 4. Drawn memory pair (build/gds/srmem_pair.gds, layout).
+   Figure 4. Drawn memory pair, written by make layout and pictured by
+   layout/plot_layout.py at commit a38355a (layout view). The one later
+   change to layout/srmem_pair.py renames a variable.
 
 12. Open items
 ==============
