@@ -204,7 +204,7 @@ test.
 =============================
 
 Every figure in this section comes from one run of .ci/run in a clean clone
-of commit f01c38e. The view of each figure is given with it: whole-column
+of commit 099197c. The view of each figure is given with it: whole-column
 figures are transient runs of the complete column with the sequencer in
 d_cosim, with the memory pair simulated from its capacitance extraction
 and every other block from its schematic (marked extracted pair). Block
@@ -414,7 +414,7 @@ the log range spans about the top 2.8 uA of the output, with decade steps of
 
 .. figure:: plots/transfer.png
 
-   Figure 1. I_DR against photocurrent (CI run on f01c38e). Points: whole
+   Figure 1. I_DR against photocurrent (CI run on 099197c). Points: whole
    column, schematic with the memory pair extracted. Lines: model.
 
 In transistor simulation a dark photodiode node receives about 5 pA, the
@@ -613,7 +613,7 @@ either memory stays within 25.3 nA (0.25 % FS) at five currents from 0 to
 .. figure:: plots/memory_error.png
 
    Figure 2. Memory error against stored current, srmem_pattern (CI run on
-   f01c38e). Memory pair extracted, conveyor and integrator schematic.
+   099197c). Memory pair extracted, conveyor and integrator schematic.
 
 10. Integrator loop
 ===================
@@ -624,7 +624,7 @@ every hold state are in section 4.2.
 
 .. figure:: plots/integrator_loop.png
 
-   Figure 3. Integrator differential loop gain (CI run on f01c38e),
+   Figure 3. Integrator differential loop gain (CI run on 099197c),
    schematic.
 
 11. Layout of the memory pair
@@ -635,7 +635,7 @@ The coarse PMOS units of S and D are interdigitated common-centroid with
 dummies at both ends, and the fine NMOS units likewise, so that injection
 and feedthrough match between the two memories. The layout is DRC-clean
 and matches its schematic in netgen LVS (signoff/srmem_pair.toml, SIGNOFF
-PASS in the CI run on f01c38e), and every bench that holds the pair
+PASS in the CI run on 099197c), and every bench that holds the pair
 simulates its capacitance extraction.
 
 .. figure:: srmem_pair_layout.png

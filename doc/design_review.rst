@@ -13,7 +13,7 @@ a reading of the plan alone. Each finding below was shown with a failing
 case. The table gives the case, its severity, the fix taken into the
 design, and the test or run that covers it. The last column says whether
 that test exists in the project now and what it showed. Figures in that
-column are from the recorded run of .ci/run on commit f01c38e, with the
+column are from the recorded run of .ci/run on commit 099197c, with the
 memory pair extracted from its layout in every bench that holds it and
 every other block from its schematic.
 

@@ -27,7 +27,7 @@ decisions from which the sequencer sets the mode flag.
 ## Results
 
 The table gives the main figures of the column. They come from one run of
-`.ci/run` in a clean clone of commit f01c38e (`signoff run` on
+`.ci/run` in a clean clone of commit 099197c (`signoff run` on
 `signoff/biolinlog.toml`, corners tt, ss_cold and ff_hot, and on
 `signoff/srmem_pair.toml`, which adds sf_hot and fs_cold). The memory pair is
 drawn, and every row that simulates it uses its capacitance extraction
@@ -73,8 +73,8 @@ every figure with its conditions.
 Every open item and its reason is in `signoff/pending`, which CI prints,
 among them two misses at the corner crossings (`make crossings`, recorded in
 `doc/crossings.rst`). Four planted faults (two in circuits, two in the
-sequencer) are caught. The CI run took 19.4 min of wall time and 133.5
-CPU-min for the two sign-off runs (`doc/cpu_time.rst`).
+sequencer) are caught. The CI run took 18.5 min of wall time and
+120.9 CPU-min in all (`doc/cpu_time.rst`).
 
 ## Use
 
