@@ -123,8 +123,9 @@ The following table lists the findings of the first review.
        analog nodes. The comparator is clocked twice a frame.
      - CPU time of each whole-column run, taken from the run logs and
        recorded in the CPU time record of the documentation with the CPU
-       time of the whole CI run (144.8 CPU-min, 20.7 min on 8 cores). One
-       column_switch run is over its budget.
+       time of the whole CI run (120.9 CPU-min, 18.5 min on 8 cores).
+       Every whole-column run is within its budget, the nearest at 148.3 s
+       of 150 s.
    * - R11
      - low
      - Pixel kTC and memory sampling noise add to about 12.5 nA, above a
