@@ -48,7 +48,7 @@ The sequencer's digital outputs rstg and selb had the names of the analog
 RSTG and SELB lines at the top of the testbench. ngspice joined them, RSTG
 was driven to VDD through the level shifter's output junction, 0.9 mA
 flowed into the VLOG source, and the power figure came out negative. The
-digital nets now carry the prefix seq_.
+digital nets now carry the prefix ``seq_``.
 
 1.5 vlnggen and vector ports
 ----------------------------
@@ -97,7 +97,7 @@ deck now averages both currents in plain measures and divides them in a
 param measure, which a deck of this size allows.
 
 1.10 Tolerance of the whole-column runs
---------------------------------------
+---------------------------------------
 With the reltol of 1e-4 that every bench kept, a column_test run at tt
 took 95 s for 14,073 accepted and 4,329 rejected time points, 83 % of it in
 device evaluation, and CI stood at 144.8 of its 150 CPU-min before the model
