@@ -428,8 +428,9 @@ difference of its two samples less IBTS, falls through zero. Close to that
 point the decision is uncertain by the comparator's 3-sigma offset
 (7.24 mV) and the slope comparison error (7.5 mV). The following table
 gives the band of photocurrent in which the slope V_OD lies within
-14.7 mV of zero, from the model's transfer table (8 points a decade,
-interpolated in log photocurrent).
+14.74 mV of zero, from the model's transfer table (8 points a decade,
+interpolated in log photocurrent) by ``python3 scripts/flag_band.py
+build/signoff/biolinlog/spec 14.74``.
 
 .. list-table::
    :header-rows: 1
