@@ -15,6 +15,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import flag_band  # noqa: E402
 import tian  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -73,25 +75,12 @@ def transfer_points(spec, corner):
 
 
 def model_transfer(spec, corner):
-    """The model's transfer table at one corner: photocurrent and I_DR in amperes.
-
-    The model bench writes the photocurrent in A and I_DR in uA.
-    """
-    path = Path(spec) / "model" / corner / "model_transfer.txt"
-    if not path.is_file():
-        raise PlotError(f"{path} is missing")
-    rows = []
-    for line in path.read_text().splitlines():
-        words = line.split("#")[0].split()
-        if not words:
-            continue
-        try:
-            rows.append((float(words[0]), 1e-6 * float(words[1])))
-        except (ValueError, IndexError):
-            raise PlotError(f"{path}: '{line}' is no pair of numbers") from None
-    if len(rows) < 2:
-        raise PlotError(f"{path} holds no table")
-    return np.array(rows)
+    """The model's transfer table at one corner: photocurrent and I_DR in amperes."""
+    try:
+        table = flag_band.read_table(Path(spec) / "model" / corner / "model_transfer.txt")
+    except flag_band.BandError as error:
+        raise PlotError(str(error)) from None
+    return np.column_stack((table[:, 0], 1e-6 * table[:, 1]))
 
 
 def memory_errors(spec, corner):
