@@ -390,9 +390,10 @@ def mismatch_spreads(column, constants, netlist_path, pixel_fit, noise_sources, 
 def linearity(column, offset):
     """Worst |calibrated - ITEST| in % of full scale over 0 to 10 uA, for each sign of the offset."""
     itest_ua = np.arange(0.0, 10.0 + LINEARITY_STEP_UA / 2, LINEARITY_STEP_UA)
+    base = column.test_reading(itest_ua * 1e-6)
     worst = 0.0
     for sign in (+1, -1):
-        readings = column.test_reading(itest_ua * 1e-6 + 0.0) + sign * offset * column.integrator.gain
+        readings = base + sign * offset * column.integrator.gain
         points = {point: float(np.interp(point, itest_ua, readings)) for point in calibrate.POINTS_UA}
         fitted = calibrate.fit(points)
         error = np.abs(fitted.current(readings) - itest_ua)
