@@ -43,11 +43,13 @@ test: seq
 	$(PYTHON) -m pytest -q tests
 
 # whole-column pixel frame at tt for the four light levels
-column: seq
+# Every whole-column run simulates the memory pair from its extraction, so
+# the drawn pair is built first.
+column: seq layout
 	$(PYTHON) scripts/column_table.py --config $(CONFIG) --corner tt
 
 # each block's shortest bench at the corner crossings, outside CI
-crossings: seq
+crossings: seq layout
 	$(PYTHON) scripts/crossings.py
 
 # sequencer through the stock ORFS flow, rewriting flow/results.txt
