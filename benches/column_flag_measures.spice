@@ -5,6 +5,10 @@
 * Figures are scaled inside par(), because a param measure fails in a deck
 * of this size (ngspice loses the placeholder of its expression).
 
+* only what the measures read
+.save v(mode_a) v(outp) v(outn) v(vdd) i(VDD) v(vdig) i(VDIG) v(vy_s) i(VYS)
++ v(vrst_s) i(VRSTS) v(vlog_s) i(VLOGS) i(VDRO) v(pd) v(vrst) v(ina) v(xcol.vcmi) v(xcol.inb)
+
 * mode flag, one period after the level latch
 .meas tran log_flag find par('v(mode_a) > vdig / 2') at={t1 + 27.9u}
 .meas tran flag_ok  find par('1 - abs((v(mode_a) > vdig / 2) - expect_log)') at={t1 + 27.9u}

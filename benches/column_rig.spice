@@ -116,3 +116,12 @@ RQLAT   q_latch  p_latch  1k
 * moved its offsets by 0.1 nA. At 1e-3 the transient stopped with
 * "timestep too small".
 .options reltol=3e-4
+
+* KLU, and a truncation tolerance of 3 in place of the 1 that ngspice
+* forces on any deck with XSPICE devices. Together they cut a column_test
+* run by about a third and moved its offsets by less than 0.5 nA. A
+* tolerance of 4 stopped with "timestep too small" at node vrst.
+.options klu
+.control
+set xtrtol=3
+.endc

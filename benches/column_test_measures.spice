@@ -5,6 +5,9 @@
 * The error is the mean of the magnitude, never less than the magnitude of
 * the mean, so no param measure is needed.
 
+* only what the measures read
+.save i(VDRO) v(mode_a)
+
 * delta-reset output against ITEST
 .meas tran error_pct_fs avg par('100 * abs(i(VDRO) - itest) / 10u') from={t1 + 27.15u} to={t1 + 27.58u}
 .meas tran offset_na    avg par('1e9 * (i(VDRO) - itest)') from={t1 + 27.15u} to={t1 + 27.58u}
