@@ -31,6 +31,8 @@ XCMP   vdd 0 inp inn latch flag  comparator
 CFLAG  flag     0      10f
 
 *---------------------------------------------------------------- measurement
-.tran 0.5n 11u
+* Steps of up to 5 ns between the latch edges. At 0.5 ns the offsets of six
+* samples agreed within 0.1 uV and each run took 40 % longer.
+.tran 0.5n 11u 0 5n
 .meas tran offset_mv find par('1000*(v(srcp)-v(srcn))') when v(flag)={vdd/2} rise=1 td=0.5u
 .end
