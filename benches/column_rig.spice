@@ -125,3 +125,6 @@ RQLAT   q_latch  p_latch  1k
 .control
 set xtrtol=3
 .endc
+
+* simulated time of the run, for the CPU record
+.meas tran simulated_us max par('1e6 * time')

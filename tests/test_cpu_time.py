@@ -15,12 +15,13 @@ CASES = Path(__file__).parent / "cases" / "cpu_logs"
 
 def test_reads_each_run_and_flags_the_one_over_budget():
     rows = cpu_time.collect(CASES)
-    assert ("column_flag", "tt_iph_5n", 115.5) in rows
-    assert ("column_test", "tt_itest_1u", 88.25) in rows
+    assert ("column_flag", "tt_iph_5n", 115.5, 54.0) in rows
+    assert ("column_test", "tt_itest_1u", 88.25, 26.5) in rows
     text = cpu_time.table(rows)
     assert "     - 250.0\n     - 240\n     - no" in text
     assert "     - 115.5\n     - 240\n     - yes" in text
-    assert "7.6 CPU-min in all" in text
+    assert "3, 134 us simulated, 7.6 CPU-min in all" in text
+    assert "     - 26.5\n     - 88.2\n     - 150\n     - yes" in text
 
 
 def test_worst_is_relative_to_budget_in_either_order(tmp_path):
@@ -28,8 +29,8 @@ def test_worst_is_relative_to_budget_in_either_order(tmp_path):
         folder = tmp_path / f"{first}"
         (folder / "column_flag" / "a").mkdir(parents=True)
         (folder / "column_test" / "b").mkdir(parents=True)
-        (folder / "column_flag" / "a" / "run.log").write_text(f"Total analysis time (seconds) = {first * 1.6}\n")
-        (folder / "column_test" / "b" / "run.log").write_text(f"Total analysis time (seconds) = {second}\n")
+        (folder / "column_flag" / "a" / "run.log").write_text(f"simulated_us = 54\nTotal analysis time (seconds) = {first * 1.6}\n")
+        (folder / "column_test" / "b" / "run.log").write_text(f"simulated_us = 54\nTotal analysis time (seconds) = {second}\n")
         text = cpu_time.table(cpu_time.collect(folder))
         expected = "column_flag a" if first > second else "column_test b"
         assert f"Nearest to its budget: {expected}" in text
@@ -52,8 +53,16 @@ def test_corner_filter_keeps_only_that_corner(tmp_path):
     for bench, point in (("column_flag", "tt_iph_5n"), ("column_flag", "ss_cold_iph_5n"), ("column_switch", "tt"),
                          ("column_switch", "ttx")):
         (tmp_path / bench / point).mkdir(parents=True)
-        (tmp_path / bench / point / "run.log").write_text("Total analysis time (seconds) = 60\n")
+        (tmp_path / bench / point / "run.log").write_text("simulated_us = 54\nTotal analysis time (seconds) = 60\n")
     rows = cpu_time.collect(tmp_path, "tt")
     assert [row[1] for row in rows] == ["tt_iph_5n", "tt"]
     with pytest.raises(ValueError):
         cpu_time.collect(tmp_path, "ff_hot")
+
+
+def test_run_without_simulated_time_fails(tmp_path):
+    shutil.copytree(CASES, tmp_path / "logs")
+    log = tmp_path / "logs" / "column_flag" / "tt_iph_5n" / "run.log"
+    log.write_text("".join(line for line in log.read_text().splitlines(True) if not line.startswith("simulated_us")))
+    with pytest.raises(ValueError):
+        cpu_time.collect(tmp_path / "logs")
