@@ -189,7 +189,9 @@ XL15 pi_tl   I_TL   phase_line
 .nodeset v(X)={vdd-0.25} v(Z)={vdd-1.2} v(VCMI)=0.85 v(INA)=0.85 v(INB)=0.85
 
 .save i(vins) i(vind) i(vouts) i(voutd)
-.tran 2n 33.4u
+* Steps of up to 10 ns between the phase edges. At 2 ns the largest error
+* at tt read 0.2 nA less and the run took twice as long.
+.tran 2n 33.4u 0 10n
 
 * stored current just before each fine switch opens, read current as the
 * charge of the whole window over its length
