@@ -111,17 +111,14 @@ RQITL   q_i_tl   p_i_tl   1k
 RQLAT   q_latch  p_latch  1k
 
 * ---------------------------------------------------------------- simulator
-* Whole-column runs take a relative tolerance of 3e-4 in place of the
-* 1e-4 that every block bench keeps. It cut a column_test run by 29 % and
-* moved its offsets by 0.1 nA. At 1e-3 the transient stopped with
-* "timestep too small".
-.options reltol=3e-4
-
-* KLU, and a truncation tolerance of 3 in place of the 1 that ngspice
-* forces on any deck with XSPICE devices. Together they cut a column_test
-* run by about a third and moved its offsets by less than 0.5 nA. A
-* tolerance of 4 stopped with "timestep too small" at node vrst.
-.options klu
+* Whole-column runs take KLU, a relative tolerance of 5e-4 and a truncation
+* tolerance of 3, in place of the 1e-4 of the block benches and the 1 that
+* ngspice forces on any deck with XSPICE devices. Together they cut a
+* column_test run at tt from 76 to 48 CPU-s, and moved its offsets by less
+* than 0.5 nA and the column_flag figures at ss_cold and ff_hot by less than
+* 0.3 mV and 0.2 nA. The trapezoidal rule stopped with "timestep too small"
+* at ss_cold, as did a truncation tolerance of 4 at tt.
+.options klu reltol=5e-4
 .control
 set xtrtol=3
 .endc
