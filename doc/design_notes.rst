@@ -111,6 +111,24 @@ and moved I_DR by at most 0.3 nA and the slope V_OD by at most 0.07 mV
 against the CI run on 131ef8f (runs outside CI, schematic with the pair
 extracted).
 
+1.11 Truncation tolerance under XSPICE
+--------------------------------------
+The trtol raised in 1.10 had no effect, because ngspice sets it to 1 in
+any deck with XSPICE devices and says so in the log ("Reducing trtol to 1
+for xspice 'A' devices"). Only the control variable xtrtol overrides it.
+A column_test run at tt spent most of its 10,616 accepted time points in
+clusters of about 90 steps after each phase edge, 20 to 30 ps long while
+the level shifters and the memory's phase inverters switch, and 83 % of
+its time in device evaluation. With xtrtol at 3, KLU and a reltol of 5e-4
+the same run took 48 s in place of 76 s and its offsets moved by less than
+0.5 nA. column_flag at ss_cold (500 nA) and ff_hot (10 pA) moved by at most
+0.3 mV of V_OD and 0.2 nA of I_DR. An xtrtol of 4 or 7 stopped with
+"timestep too small" at tt, and the trapezoidal rule did so at ss_cold.
+Compressing the idle stretches of the test frames cut the time points by a
+quarter but not the CPU time, since an idle step costs a fraction of an
+edge step, and it moved the check frame's offset from 16.5 to 2.7 nA, so it
+was dropped. Runs outside CI, schematic with the pair extracted.
+
 2. Pixel and flag thresholds
 ============================
 
