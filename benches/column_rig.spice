@@ -51,7 +51,7 @@ CITEST itest 0 1p
 XCOL vdd 0 vdig vrst vlog vy ibcci ibj ibota ibts ibtl itest
 + bus rstg selb dro ina outp outn flag
 + p_rstg p_selb p_tselb p_s_smp p_s_co p_s_fi p_s_out p_s_park
-+ p_d_smp p_d_co p_d_fi p_d_out p_d_park p_i_rst p_i_ha p_i_hb p_i_ts p_i_tl p_latch
++ p_d_smp p_d_co p_d_fi p_d_out p_d_park p_i_rst p_i_ha p_i_hb p_i_ts p_i_tl p_latch p_i_on
 + column
 VDRO dro ina 0
 
@@ -76,7 +76,7 @@ AFLAG [flag] [flag_d] flag_in
 
 * d_cosim takes vector bits from the most significant down
 ASEQ [flag_d test rstn clk]
-+ [n32 n31 n30 n29 n28 n27 n26 n25 n24 n23 n22 n21 n20
++ [n32 n31 n30 n29 n28 n27 n26 n25 n24 n23 n22 n21 seq_i_on
 +  seq_mode seq_latch seq_i_tl seq_i_ts seq_i_hb seq_i_ha seq_i_rst seq_d_park seq_d_out seq_d_fi seq_d_co seq_d_smp
 +  seq_s_park seq_s_out seq_s_fi seq_s_co seq_s_smp seq_tselb seq_selb seq_rstg] sequencer
 * Outputs leave 30 ns after their clock edge, longer than the largest
@@ -86,9 +86,9 @@ ASEQ [flag_d test rstn clk]
 
 * Sequencer outputs at VDIG, through the output resistance of a small gate
 AOUT [seq_rstg seq_selb seq_tselb seq_s_smp seq_s_co seq_s_fi seq_s_out seq_s_park seq_d_smp seq_d_co seq_d_fi seq_d_out seq_d_park
-+     seq_i_rst seq_i_ha seq_i_hb seq_i_ts seq_i_tl seq_latch seq_mode]
++     seq_i_rst seq_i_ha seq_i_hb seq_i_ts seq_i_tl seq_latch seq_mode seq_i_on]
 +    [q_rstg q_selb q_tselb q_s_smp q_s_co q_s_fi q_s_out q_s_park q_d_smp q_d_co q_d_fi q_d_out q_d_park
-+     q_i_rst q_i_ha q_i_hb q_i_ts q_i_tl q_latch mode_a] digital_out
++     q_i_rst q_i_ha q_i_hb q_i_ts q_i_tl q_latch mode_a q_i_on] digital_out
 .model digital_out dac_bridge out_low=0 out_high={vdig} t_rise=5n t_fall=5n
 RQRSTG  q_rstg   p_rstg   1k
 RQSELB  q_selb   p_selb   1k
@@ -109,6 +109,7 @@ RQIHB   q_i_hb   p_i_hb   1k
 RQITS   q_i_ts   p_i_ts   1k
 RQITL   q_i_tl   p_i_tl   1k
 RQLAT   q_latch  p_latch  1k
+RQION   q_i_on   p_i_on   1k
 
 * ---------------------------------------------------------------- simulator
 * Whole-column runs take a relative tolerance of 3e-4 in place of the

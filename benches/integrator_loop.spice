@@ -28,6 +28,11 @@ VHB    hbsrc    0      0
 RHB    hbsrc    hold_b 100
 CHB    hold_b   0      50f
 
+* OTA core awake, as in every window
+VON    onsrc    0      {vdd}
+RON    onsrc    on     100
+CON    on       0      50f
+
 *---------------------------------------------------------------- memory outputs on the inputs
 * parked memory output: a few hundred fF and about 0.5 uA/V of output conductance
 CMA    ina      0      300f
@@ -51,7 +56,7 @@ CPARK  vcmi     0      300f
 * Each output is broken between the OTA drains and its load. The voltage
 * probe has + on the load side, the current probe feeds the drain side.
 XINT   vdd 0 ina inb outp outn drp drn vcmi ibota ibts ibtl
-+      phase hold_a hold_b phase phase  integrator_core
++      phase hold_a hold_b phase phase on  integrator_core
 VTP    outp     drp    dc 0 ac 1
 VTN    outn     drn    dc 0 ac 1
 ITP    0        drp    dc 0 ac 0

@@ -18,7 +18,7 @@ VDD    vdd      0      pwl(0 0 50n 0 {tend} {vdd})
 IBOTA  vdd      ibota  pwl(0 0 50n 0 {tend} 4u)
 RBOTA  ibota    0      100meg
 
-* reset follows the supply, the other phases stay low
+* reset and the core enable follow the supply, the other phases stay low
 RRESET vdd      rst    100
 CRESET rst      0      50f
 VLOW   lowsrc   0      0
@@ -44,7 +44,7 @@ XPO4   vcmi     pref   vdd    vdd  sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4
 CPARK  vcmi     0      300f
 
 *---------------------------------------------------------------- integrator and load
-XINT   vdd 0 ina inb outp outn vcmi ibota ibts ibtl rst low low low low  integrator
+XINT   vdd 0 ina inb outp outn vcmi ibota ibts ibtl rst low low low low rst  integrator
 XCMP   vdd 0 outp outn low flag  comparator
 CFLAG  flag     0      10f
 CWP    outp     0      50f

@@ -10,7 +10,7 @@ integrator_windows: slope comparison of two sequential single-sided windows
 .param tr      = 5n
 .param th      = {tr/2}
 .param its     = 0.3u
-.param tstart  = 1u
+.param tstart  = 2u
 .param tlatch  = {tstart + 12*period}
 .param tstop   = {tstart + 14*period}
 
@@ -26,9 +26,10 @@ integrator_windows: slope comparison of two sequential single-sided windows
 
 *---------------------------------------------------------------- slope rig
 * Phase plan of the slope decision in clock periods from tstart, as the
-* sequencer gives it: reset released one period before window A, hold A
-* open from -1 to 6, window A 0 to 5, hold B open from 5 to 12,
-* window B and I_TS 6 to 11, latch 12 to 13.
+* sequencer gives it: core woken at -13 from its sleep since power-up,
+* reset released one period before window A, hold A open from -1 to 6,
+* window A 0 to 5, hold B open from 5 to 12, window B and I_TS 6 to 11,
+* latch 12 to 13.
 .subckt slope_rig VDD VDDI OUTP OUTN INA INB VCMI params: ia=1u ib=1u
 * The bias currents are steady, so they need no shunt for the operating
 * point. A 100 MOhm shunt on IBTS added 23 nA (8 %) to the threshold of
@@ -47,6 +48,7 @@ VHB    hb_s     0      pwl(0 {vdd} {tstart+5*period-th} {vdd} {tstart+5*period+t
 VTS    ts_s     0      pwl(0 0 {tstart+6*period-th} 0 {tstart+6*period+th} {vdd}
 +                          {tstart+11*period-th} {vdd} {tstart+11*period+th} 0)
 VTL    tl_s     0      0
+VON    on_s     0      pwl(0 0 {tstart-13*period-th} 0 {tstart-13*period+th} {vdd})
 VLAT   lat_s    0      pwl(0 0 {tstart+12*period-th} 0 {tstart+12*period+th} {vdd}
 +                          {tstart+13*period-th} {vdd} {tstart+13*period+th} 0)
 VOA    oa_s     0      pwl(0 0 {tstart-th} 0 {tstart+th} {vdd}
@@ -62,6 +64,7 @@ RHA    ha_s     ha     100
 RHB    hb_s     hb     100
 RTS    ts_s     ts     100
 RTL    tl_s     tl     100
+RON    on_s     on     100
 RLAT   lat_s    latch  100
 ROA    oa_s     oa     100
 RPA    pa_s     pa     100
@@ -72,6 +75,7 @@ CHA    ha       0      50f
 CHB    hb       0      50f
 CTS    ts       0      50f
 CTL    tl       0      50f
+CON    on       0      50f
 CLAT   latch    0      50f
 COA    oa       0      50f
 CPA    pa       0      50f
@@ -98,7 +102,7 @@ CWB    INB      0      50f
 CWV    VCMI     0      100f
 
 * integrator, comparator and output wiring
-XINT   VDDI 0 INA INB OUTP OUTN VCMI ibota ibts ibtl rst ha hb ts tl  integrator
+XINT   VDDI 0 INA INB OUTP OUTN VCMI ibota ibts ibtl rst ha hb ts tl on  integrator
 XCMP   VDD 0 OUTP OUTN latch flag  comparator
 CFLAG  flag     0      10f
 CWP    OUTP     0      50f

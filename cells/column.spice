@@ -4,13 +4,13 @@
 .subckt column VDD VSS VDIG VRST VLOG VY IBCCI IBJ IBOTA IBTS IBTL ITEST
 + BUS RSTG SELB DRO INA OUTP OUTN FLAG
 + P_RSTG P_SELB P_TSELB P_S_SMP P_S_CO P_S_FI P_S_OUT P_S_PARK
-+ P_D_SMP P_D_CO P_D_FI P_D_OUT P_D_PARK P_I_RST P_I_HA P_I_HB P_I_TS P_I_TL P_LATCH
++ P_D_SMP P_D_CO P_D_FI P_D_OUT P_D_PARK P_I_RST P_I_HA P_I_HB P_I_TS P_I_TL P_LATCH P_I_ON
 
 * signal path
 XMIR   VDD VSS VY ITEST TSELB BUS testmirror
 XCCI   VDD VSS BUS VY Z IBCCI cci
 XMEM   VDD VSS Z INB Z DRO VCMI IBJ S_SMP S_CO S_FI S_OUT S_PARK D_SMP D_CO D_FI D_OUT D_PARK srmem_pair
-XINT   VDD VSS INA INB OUTP OUTN VCMI IBOTA IBTS IBTL I_RST I_HA I_HB I_TS I_TL integrator
+XINT   VDD VSS INA INB OUTP OUTN VCMI IBOTA IBTS IBTL I_RST I_HA I_HB I_TS I_TL I_ON integrator
 XCMP   VDD VSS OUTP OUTN LATCH FLAGH comparator
 
 * flag down to the sequencer's supply
@@ -37,6 +37,7 @@ XLIHB  VDIG VDD  VSS P_I_HB  I_HB   lvshift
 XLITS  VDIG VDD  VSS P_I_TS  I_TS   lvshift
 XLITL  VDIG VDD  VSS P_I_TL  I_TL   lvshift
 XLLAT  VDIG VDD  VSS P_LATCH LATCH  lvshift
+XLION  VDIG VDD  VSS P_I_ON  I_ON   lvshift
 
 * estimated wire loads
 CWRSTG RSTG   VSS 50f
@@ -58,6 +59,7 @@ CWIHB  I_HB   VSS 50f
 CWITS  I_TS   VSS 50f
 CWITL  I_TL   VSS 50f
 CWLAT  LATCH  VSS 50f
+CWION  I_ON   VSS 50f
 CWFLAG FLAGH  VSS 50f
 CWZ    Z      VSS 100f
 CWINA  INA    VSS 50f

@@ -2,15 +2,15 @@
 * integrator.spice  Fully differential integrator with VCMI buffer
 *----------------------------------------------------------------------
 .subckt integrator VDD VSS INA INB OUTP OUTN VCMI IBOTA IBTS IBTL
-+ I_RST I_HA I_HB I_TS I_TL
++ I_RST I_HA I_HB I_TS I_TL I_ON
 XCORE VDD VSS INA INB OUTP OUTN OUTP OUTN VCMI IBOTA IBTS IBTL
-+ I_RST I_HA I_HB I_TS I_TL integrator_core
++ I_RST I_HA I_HB I_TS I_TL I_ON integrator_core
 .ends integrator
 
 * The OTA drains (DRP, DRN) and the output nets are separate ports so that
 * the loop testbench can break both loops there. The wrapper above ties them.
 .subckt integrator_core VDD VSS INA INB OUTP OUTN DRP DRN VCMI IBOTA IBTS IBTL
-+ I_RST I_HA I_HB I_TS I_TL
++ I_RST I_HA I_HB I_TS I_TL I_ON
 
 *---------------------------------------------------------------- bias
 * 4 uA unit from IBOTA, its PMOS diode at half and the cascode gates at
@@ -21,18 +21,41 @@ XBN1  pbias   IBOTA   VSS     VSS  sg13_hv_nmos w=2u   l=2u as=1p   ad=1p   ps=5
 XBN2  pcasc   IBOTA   VSS     VSS  sg13_hv_nmos w=1u   l=2u as=0.5p ad=0.5p ps=3u   pd=3u
 XBP0  pbias   pbias   VDD     VDD  sg13_hv_pmos w=4u   l=2u as=2p   ad=2p   ps=9u   pd=9u
 
+* The VCMI buffer has a diode of its own, because the channels that form
+* in the tail and tops as the core wakes pull pbias up by about 0.1 V.
+XBN4  pbuf    IBOTA   VSS     VSS  sg13_hv_nmos w=2u   l=2u as=1p   ad=1p   ps=5u   pd=5u
+XBP3  pbuf    pbuf    VDD     VDD  sg13_hv_pmos w=4u   l=2u as=2p   ad=2p   ps=9u   pd=9u
+
 * cascode gates, about 0.4 V across the sinks and the tops
 XBP1  pcasc   pcasc   VDD     VDD  sg13_hv_pmos w=1u   l=8u as=0.5p ad=0.5p ps=3u   pd=3u
 XBP2  ncasc   pbias   VDD     VDD  sg13_hv_pmos w=2u   l=2u as=1p   ad=1p   ps=5u   pd=5u
 XBN3  ncasc   ncasc   VSS     VSS  sg13_hv_nmos w=1u   l=8u as=0.5p ad=0.5p ps=3u   pd=3u
 
 * common-mode target near 0.45 VDD, each half in its own well
-XRF1  cmref   cmref   VDD     VDD    sg13_hv_pmos w=1u l=48u as=0.5p ad=0.5p ps=3u pd=3u
-XRF2  VSS     VSS     cmref   cmref  sg13_hv_pmos w=1u l=20u as=0.5p ad=0.5p ps=3u pd=3u
+* It also holds the outputs while the core sleeps, and is wide enough to
+* bring them there within the first frame after power-up.
+XRF1  cmref   cmref   VDD     VDD    sg13_hv_pmos w=8u l=48u as=4p ad=4p ps=17u pd=17u
+XRF2  VSS     VSS     cmref   cmref  sg13_hv_pmos w=8u l=20u as=4p ad=4p ps=17u pd=17u
+
+*---------------------------------------------------------------- core supply
+* While the integrator sleeps in reset, the tail and tops are cut from VDD
+* and the sinks from VSS, and both outputs are held at the common-mode
+* target. The common-mode loop stays on, so the sink gates keep their
+* operating point and the two sides wake together. The loop's own tails
+* and loads see a switch of a twelfth of the width, so that every copy
+* keeps its ratio with the 2 mV that the main switches drop.
+XION  onb     I_ON    VSS     VSS  sg13_hv_nmos w=2u   l=0.45u as=1p    ad=1p    ps=5u   pd=5u
+XIOP  onb     I_ON    VDD     VDD  sg13_hv_pmos w=4u   l=0.4u  as=2p    ad=2p    ps=9u   pd=9u
+XSUP  vcore   onb     VDD     VDD  sg13_hv_pmos w=240u l=0.4u ng=15 as=120p ad=120p ps=300u pd=300u
+XSUN  vsink   I_ON    VSS     VSS  sg13_hv_nmos w=48u  l=0.45u ng=3 as=24p  ad=24p  ps=60u  pd=60u
+XSRP  vsense  VSS     VDD     VDD  sg13_hv_pmos w=20u  l=0.4u        as=10p  ad=10p  ps=25u  pd=25u
+XSRN  vload   VDD     VSS     VSS  sg13_hv_nmos w=4u   l=0.45u       as=2p   ad=2p   ps=9u   pd=9u
+XOFP  OUTP    onb     cmref   VSS  sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
+XOFN  OUTN    onb     cmref   VSS  sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
 
 *---------------------------------------------------------------- folded cascode
 * 68 uA tail, sixteen units, and a wide pair near weak inversion
-XTAIL tail    pbias   VDD     VDD  sg13_hv_pmos w=128u l=2u ng=32 as=64p  ad=64p  ps=160u pd=160u
+XTAIL tail    pbias   vcore   VDD  sg13_hv_pmos w=128u l=2u ng=32 as=64p  ad=64p  ps=160u pd=160u
 XINA  foldn   INA     tail    tail sg13_hv_pmos w=480u l=0.5u ng=48 as=240p ad=240p ps=600u pd=600u
 XINB  foldp   INB     tail    tail sg13_hv_pmos w=480u l=0.5u ng=48 as=240p ad=240p ps=600u pd=600u
 
@@ -43,14 +66,14 @@ XINB  foldp   INB     tail    tail sg13_hv_pmos w=480u l=0.5u ng=48 as=240p ad=2
 * its centre, where the curvature of the pairs drops out of the output
 * common mode. A 4 um load finger left the pairs 30 mV off centre, and the
 * common mode then moved 17 mV at 1 V of V_OD.
-XSKN  foldn   cmctl   VSS     VSS  sg13_hv_nmos w=36u  l=1u ng=12 as=18p ad=18p ps=44u pd=44u
-XSKP  foldp   cmctl   VSS     VSS  sg13_hv_nmos w=36u  l=1u ng=12 as=18p ad=18p ps=44u pd=44u
+XSKN  foldn   cmctl   vsink   VSS  sg13_hv_nmos w=36u  l=1u ng=12 as=18p ad=18p ps=44u pd=44u
+XSKP  foldp   cmctl   vsink   VSS  sg13_hv_nmos w=36u  l=1u ng=12 as=18p ad=18p ps=44u pd=44u
 XCNN  DRN     ncasc   foldn   VSS  sg13_hv_nmos w=10u  l=0.5u    as=5p  ad=5p  ps=12u pd=12u
 XCNP  DRP     ncasc   foldp   VSS  sg13_hv_nmos w=10u  l=0.5u    as=5p  ad=5p  ps=12u pd=12u
 
 * tops of 17 uA, four units, which also bound the output current
-XTPN  topn    pbias   VDD     VDD  sg13_hv_pmos w=32u  l=2u ng=8 as=16p ad=16p ps=40u pd=40u
-XTPP  topp    pbias   VDD     VDD  sg13_hv_pmos w=32u  l=2u ng=8 as=16p ad=16p ps=40u pd=40u
+XTPN  topn    pbias   vcore   VDD  sg13_hv_pmos w=32u  l=2u ng=8 as=16p ad=16p ps=40u pd=40u
+XTPP  topp    pbias   vcore   VDD  sg13_hv_pmos w=32u  l=2u ng=8 as=16p ad=16p ps=40u pd=40u
 XCPN  DRN     pcasc   topn    VDD  sg13_hv_pmos w=10u  l=0.5u    as=5p  ad=5p  ps=12u pd=12u
 XCPP  DRP     pcasc   topp    VDD  sg13_hv_pmos w=10u  l=0.5u    as=5p  ad=5p  ps=12u pd=12u
 
@@ -69,26 +92,26 @@ XCIB  INB     OUTP    cap_cmim w=81.6e-6 l=81.6e-6
 * of V_OD at each hold change.
 
 * one sense pair per output against cmref, half a unit each
-XCTA  cmtaila pbias   VDD     VDD      sg13_hv_pmos w=4u l=2u      as=2p   ad=2p   ps=9u  pd=9u
+XCTA  cmtaila pbias   vsense  VDD      sg13_hv_pmos w=4u l=2u      as=2p   ad=2p   ps=9u  pd=9u
 XSAO  cmsense OUTP    cmtaila cmtaila  sg13_hv_pmos w=1u l=4u      as=0.5p ad=0.5p ps=3u  pd=3u
 XSAR  cmctl   cmref   cmtaila cmtaila  sg13_hv_pmos w=1u l=4u      as=0.5p ad=0.5p ps=3u  pd=3u
-XCTB  cmtailb pbias   VDD     VDD      sg13_hv_pmos w=4u l=2u      as=2p   ad=2p   ps=9u  pd=9u
+XCTB  cmtailb pbias   vsense  VDD      sg13_hv_pmos w=4u l=2u      as=2p   ad=2p   ps=9u  pd=9u
 XSBO  cmsense OUTN    cmtailb cmtailb  sg13_hv_pmos w=1u l=4u      as=0.5p ad=0.5p ps=3u  pd=3u
 XSBR  cmctl   cmref   cmtailb cmtailb  sg13_hv_pmos w=1u l=4u      as=0.5p ad=0.5p ps=3u  pd=3u
 
 * one pair per input against VCMI, same gm as the output pairs
-XCTC  cmtailc pbias   VDD     VDD      sg13_hv_pmos w=4u l=2u      as=2p   ad=2p   ps=9u  pd=9u
+XCTC  cmtailc pbias   vsense  VDD      sg13_hv_pmos w=4u l=2u      as=2p   ad=2p   ps=9u  pd=9u
 XSCV  cmsense VCMI    cmtailc cmtailc  sg13_hv_pmos w=1u l=4u      as=0.5p ad=0.5p ps=3u  pd=3u
 XSCI  cmctl   sensea  cmtailc cmtailc  sg13_hv_pmos w=1u l=4u      as=0.5p ad=0.5p ps=3u  pd=3u
-XCTD  cmtaild pbias   VDD     VDD      sg13_hv_pmos w=4u l=2u      as=2p   ad=2p   ps=9u  pd=9u
+XCTD  cmtaild pbias   vsense  VDD      sg13_hv_pmos w=4u l=2u      as=2p   ad=2p   ps=9u  pd=9u
 XSDV  cmsense VCMI    cmtaild cmtaild  sg13_hv_pmos w=1u l=4u      as=0.5p ad=0.5p ps=3u  pd=3u
 XSDI  cmctl   senseb  cmtaild cmtaild  sg13_hv_pmos w=1u l=4u      as=0.5p ad=0.5p ps=3u  pd=3u
 
 * cascoded loads of 4 uA, so the sinks copy cmctl at their own drain voltage
 XLCS  cmsense ncasc   ldsense VSS      sg13_hv_nmos w=2.2u l=0.5u as=1.1p ad=1.1p ps=5u pd=5u
-XLDS  ldsense cmsense VSS     VSS      sg13_hv_nmos w=3u   l=1u   as=1.5p ad=1.5p ps=7u pd=7u
+XLDS  ldsense cmsense vload   VSS      sg13_hv_nmos w=3u   l=1u   as=1.5p ad=1.5p ps=7u pd=7u
 XLCR  cmctl   ncasc   ldctl   VSS      sg13_hv_nmos w=2.2u l=0.5u as=1.1p ad=1.1p ps=5u pd=5u
-XLDR  ldctl   cmctl   VSS     VSS      sg13_hv_nmos w=3u   l=1u as=1.5p ad=1.5p ps=7u pd=7u
+XLDR  ldctl   cmctl   vload   VSS      sg13_hv_nmos w=3u   l=1u as=1.5p ad=1.5p ps=7u pd=7u
 
 * Input sensing is on only while one input is held. With both inputs
 * floating, as in the gap between the windows, their common mode follows
@@ -106,14 +129,14 @@ XSVB  VCMI    holdb   senseb  VSS  sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p
 
 *---------------------------------------------------------------- VCMI buffer
 * replica of the memory fine transistor at 3 uA, lifted by one follower VGS
-XRPS  level   pbias   VDD     VDD  sg13_hv_pmos w=6u  l=2u as=3p   ad=3p   ps=13u pd=13u
+XRPS  level   pbuf    VDD     VDD  sg13_hv_pmos w=6u  l=2u as=3p   ad=3p   ps=13u pd=13u
 XLVL  level   level   replica VSS  sg13_hv_nmos w=2u  l=1u as=1p   ad=1p   ps=5u pd=5u
 XREP  replica replica VSS     VSS  sg13_hv_nmos w=2u  l=2u as=1p   ad=1p   ps=5u pd=5u
 
 * flipped-voltage follower at 6 uA. XFOL is 1.25 times the density ratio
 * of XLVL because it runs at a lower drain voltage, which would leave VCMI
 * low. XSHN alone sinks the parked memory currents.
-XFBS  fvfx    pbias   VDD     VDD  sg13_hv_pmos w=12u l=2u ng=3 as=6p  ad=6p  ps=15u pd=15u
+XFBS  fvfx    pbuf    VDD     VDD  sg13_hv_pmos w=12u l=2u ng=3 as=6p  ad=6p  ps=15u pd=15u
 XFOL  fvfx    level   VCMI    VSS  sg13_hv_nmos w=5u  l=1u      as=2.5p ad=2.5p ps=7u pd=7u
 XSHN  VCMI    fvfx    VSS     VSS  sg13_hv_nmos w=1u  l=2u as=0.5p ad=0.5p ps=3u pd=3u
 XFCC  fvfx    VSS     cap_cmim w=18e-6 l=18e-6

@@ -62,7 +62,7 @@ cwina  INA  0 50f
 cwinb  INB  0 50f
 cwvcmi VCMI 0 100f
 XINT VDD 0 INA INB OUTP OUTN VCMI IBOTA IBTS IBTL
-+ I_RST I_HA I_HB I_TS I_TL integrator
++ I_RST I_HA I_HB I_TS I_TL VDD integrator
 
 *----------------------------------------------------------------------
 * Phases

@@ -32,7 +32,7 @@ XMEMA  vdd 0 insa outsa inda outda vcmia ibja
 RINSA  insa vcmia 1G
 RINDA  inda vcmia 1G
 XINTA  vdd 0 outda outsa outpa outna vcmia ibotaa ibts ibtl
-+      0 0 vdd 0 0 integrator
++      0 0 vdd 0 0 vdd integrator
 RDCA   outda outna 100k
 RDCB   outsa outpa 100k
 
@@ -40,7 +40,7 @@ RDCB   outsa outpa 100k
 * The integrator in reset, as just before a window opens. Its inputs are
 * tied to VCMI, so no memory is needed on them.
 XINTB  vdd 0 outdb outsb outpb outnb vcmib ibotab ibtsb ibtlb
-+      vdd vdd vdd 0 0 integrator
++      vdd vdd vdd 0 0 vdd integrator
 
 * ---------------------------------------------------------------- analysis
 * A start near the working point spares the operating point its gmin stepping.

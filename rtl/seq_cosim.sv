@@ -9,7 +9,7 @@ module seq_cosim (
     output logic [32:0] dout
 );
 
-    assign dout[32:20] = '0;
+    assign dout[32:21] = '0;
 
     sequencer core (
         .clk     (din[0]),
@@ -35,7 +35,8 @@ module seq_cosim (
         .i_ts    (dout[16]),
         .i_tl    (dout[17]),
         .latch   (dout[18]),
-        .mode    (dout[19])
+        .mode    (dout[19]),
+        .i_on    (dout[20])
     );
 
 endmodule

@@ -25,7 +25,8 @@ module sequencer (
     output logic i_ts,
     output logic i_tl,
     output logic latch,
-    output logic mode
+    output logic mode,
+    output logic i_on
 );
 
     // Frame plan, in clock periods from the start of integration
@@ -37,6 +38,7 @@ module sequencer (
     localparam int SLOPE   = 202;
     localparam int LEVEL   = 254;
     localparam int OUTPUT  = 270;
+    localparam int WAKE    = 12;
 
     logic [8:0] count;
     logic [8:0] next;
@@ -172,6 +174,7 @@ module sequencer (
             i_ts   <= 1'b0;
             i_tl   <= 1'b0;
             latch  <= 1'b0;
+            i_on   <= 1'b0;
         end else begin
             // Pixel, held in reset through a test frame
             rstg  <= !test_next && spans(next, 0, RESET);
@@ -201,6 +204,12 @@ module sequencer (
             i_hb  <= !inb_near;
             i_ts  <= s_out_use(next);
             i_tl  <= tl_use(next, primed_next);
+
+            // OTA core, woken ahead of each integration and kept on for
+            // one period of the reset that follows it, so that the outputs
+            // settle under common-mode feedback before the core goes off
+            i_on <= spans(next, SLOPE - WAKE, SLOPE + 15) || spans(next, LEVEL - WAKE, OUTPUT + 12)
+                    || late(next, primed_next, LEVEL - WAKE, OUTPUT + 12);
 
             // Comparator, clocked only at the slope and level decisions
             latch <= spans(next, SLOPE + 13, SLOPE + 14) || late(next, primed_next, LEVEL + 13, LEVEL + 14);

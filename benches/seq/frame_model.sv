@@ -24,7 +24,8 @@ package frame_lines;
     localparam int I_TL   = 17;
     localparam int LATCH  = 18;
     localparam int MODE   = 19;
-    localparam int LINES  = 20;
+    localparam int I_ON   = 20;
+    localparam int LINES  = 21;
 
     localparam int FRAME      = 253;           // 25.3 us in 0.1 us periods
     localparam int MAX_FRAMES = 20;
@@ -119,6 +120,10 @@ module frame_model;
         paint(S_SMP, 1, f, 17.9, 20.1);
         paint(S_CO,  1, f, 17.9, 18.9);
         paint(S_FI,  1, f, 19.0, 20.0);
+
+        // OTA core, 1.2 us ahead of each integration and one period past it
+        paint(I_ON, 1, f, 19.0, 21.7);
+        paint(I_ON, 1, f, 24.2, 28.2);
 
         // Slope
         paint(I_RST, 0, f, 20.2, 21.6);
@@ -231,6 +236,7 @@ module frame_model;
             I_TL:    return "i_tl";
             LATCH:   return "latch";
             MODE:    return "mode";
+            I_ON:    return "i_on";
             default: return "unknown line";
         endcase
     endfunction

@@ -10,6 +10,7 @@ module seq_check;
     localparam int MESSAGES   = 8;
     localparam int MAX_EVENTS = 32;
     localparam int MAX_PAIRS  = 32;
+    localparam int WAKE       = 12;           // start-up of the OTA core, in periods
 
     // Check groups
     localparam int REFERENCE   = 0;
@@ -154,8 +155,8 @@ module seq_check;
             if (!judge(RESET_STATE, dout[line] === IDLE[line]))
                 report(RESET_STATE, $sformatf("segment %0d in reset: %s is %b, wanted %b", segment,
                                               model.name(line), dout[line], IDLE[line]));
-        if (!judge(RESET_STATE, dout[32:20] === '0))
-            report(RESET_STATE, $sformatf("segment %0d in reset: unused bits are %b", segment, dout[32:20]));
+        if (!judge(RESET_STATE, dout[32:21] === '0))
+            report(RESET_STATE, $sformatf("segment %0d in reset: unused bits are %b", segment, dout[32:21]));
     endtask
 
     // A mismatch is shown where it starts and counted in every period.
@@ -172,8 +173,8 @@ module seq_check;
             end
             wrong[line] = dout[line] !== want[line];
         end
-        if (!judge(REFERENCE, dout[32:20] === '0))
-            report(REFERENCE, $sformatf("%s: unused bits are %b", where(p), dout[32:20]));
+        if (!judge(REFERENCE, dout[32:21] === '0))
+            report(REFERENCE, $sformatf("%s: unused bits are %b", where(p), dout[32:21]));
     endtask
 
     // ---------------------------------------------------------------- observed lines
@@ -214,6 +215,7 @@ module seq_check;
         check_runs(SELB,  1'b1, 23, 24);
         check_runs(TSELB, 1'b1, 23, 24);
         check_runs(I_RST, 1'b0, 14, 11);
+        check_runs(I_ON,  1'b1, 27, 40);
     endtask
 
     // Every whole run of a line in the state given has one of two lengths
@@ -318,6 +320,30 @@ module seq_check;
             if (on(p, LATCH))
                 if (!judge(INTEGRATOR, latch_kind[p] != NO_LATCH))
                     report(INTEGRATOR, $sformatf("%s: latch outside the end of an integration", where(p)));
+
+        // The core sleeps unless an integration opens within the wake time
+        // or ended in the period before. Periods past the segment count as
+        // possible integrations.
+        for (int p = 0; p < observe; p++)
+            if (!judge(INTEGRATOR, seen[p][I_ON] === 1'b0 || integration_near(p)))
+                report(INTEGRATOR, $sformatf("%s: OTA core on with no integration near", where(p)));
+    endtask
+
+    function automatic bit integration_near(input int p);
+        for (int q = p - 1; q <= p + WAKE; q++)
+            if (q >= observe || (q >= 0 && !on(q, I_RST)))
+                return 1'b1;
+        return 1'b0;
+    endfunction
+
+    // The core is awake from WAKE periods ahead of the release of the
+    // reset to one period after the integration.
+    task automatic check_wake(input int first, input int last);
+        for (int p = first - WAKE; p <= last + 1; p++)
+            if (p >= 0 && p < observe)
+                if (!judge(INTEGRATOR, seen[p][I_ON] === 1'b1))
+                    report(INTEGRATOR, $sformatf("%s: OTA core off %0d periods from the reset release at %s",
+                                                 where(p), p - first, where(first)));
     endtask
 
     task automatic check_integration(input int first, input int last);
@@ -338,6 +364,8 @@ module seq_check;
             if (on(p, LATCH))
                 latches = latches + 1;
         end
+
+        check_wake(first, last);
 
         if (!judge(INTEGRATOR, !window(first) && on(first + 1, D_OUT)))
             report(INTEGRATOR, $sformatf("%s: integration opens without a gap and D", where(first)));
