@@ -32,10 +32,14 @@ XBP2  ncasc   pbias   VDD     VDD  sg13_hv_pmos w=2u   l=2u as=1p   ad=1p   ps=5
 XBN3  ncasc   ncasc   VSS     VSS  sg13_hv_nmos w=1u   l=8u as=0.5p ad=0.5p ps=3u   pd=3u
 
 * common-mode target near 0.45 VDD, each half in its own well
-* It also holds the outputs while the core sleeps, and is wide enough to
-* bring them there within the first frame after power-up.
-XRF1  cmref   cmref   VDD     VDD    sg13_hv_pmos w=8u l=48u as=4p ad=4p ps=17u pd=17u
-XRF2  VSS     VSS     cmref   cmref  sg13_hv_pmos w=8u l=20u as=4p ad=4p ps=17u pd=17u
+XRF1  cmref   cmref   VDD     VDD    sg13_hv_pmos w=1u l=48u as=0.5p ad=0.5p ps=3u pd=3u
+XRF2  VSS     VSS     cmref   cmref  sg13_hv_pmos w=1u l=20u as=0.5p ad=0.5p ps=3u pd=3u
+
+* A copy at eight times the current holds the outputs while the core
+* sleeps and brings them to the target within the first frame after
+* power-up. Loading cmref itself moved the slope error by 7 mV.
+XRH1  cmhold  cmhold  VDD     VDD    sg13_hv_pmos w=8u l=48u as=4p ad=4p ps=17u pd=17u
+XRH2  VSS     VSS     cmhold  cmhold sg13_hv_pmos w=8u l=20u as=4p ad=4p ps=17u pd=17u
 
 *---------------------------------------------------------------- core supply
 * While the integrator sleeps in reset, the tail and tops are cut from VDD
@@ -47,11 +51,15 @@ XRF2  VSS     VSS     cmref   cmref  sg13_hv_pmos w=8u l=20u as=4p ad=4p ps=17u 
 XION  onb     I_ON    VSS     VSS  sg13_hv_nmos w=2u   l=0.45u as=1p    ad=1p    ps=5u   pd=5u
 XIOP  onb     I_ON    VDD     VDD  sg13_hv_pmos w=4u   l=0.4u  as=2p    ad=2p    ps=9u   pd=9u
 XSUP  vcore   onb     VDD     VDD  sg13_hv_pmos w=240u l=0.4u ng=15 as=120p ad=120p ps=300u pd=300u
-XSUN  vsink   I_ON    VSS     VSS  sg13_hv_nmos w=48u  l=0.45u ng=3 as=24p  ad=24p  ps=60u  pd=60u
 XSRP  vsense  VSS     VDD     VDD  sg13_hv_pmos w=20u  l=0.4u        as=10p  ad=10p  ps=25u  pd=25u
-XSRN  vload   VDD     VSS     VSS  sg13_hv_nmos w=4u   l=0.45u       as=2p   ad=2p   ps=9u   pd=9u
-XOFP  OUTP    onb     cmref   VSS  sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
-XOFN  OUTN    onb     cmref   VSS  sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
+XNCN  ncore   I_ON    ncasc   VSS  sg13_hv_nmos w=1u   l=0.45u as=0.5p  ad=0.5p  ps=3u   pd=3u
+XNCP  ncore   onb     ncasc   VDD  sg13_hv_pmos w=2u   l=0.4u  as=1p    ad=1p    ps=5u   pd=5u
+XNCO  ncore   onb     VSS     VSS  sg13_hv_nmos w=0.5u l=4u    as=0.25p ad=0.25p ps=2u pd=2u
+XCNC  ncasc   VSS     cap_cmim w=26e-6 l=26e-6
+XOFV  vcore   I_ON    pbias   VDD  sg13_hv_pmos w=0.5u l=0.4u  as=0.25p ad=0.25p ps=2u pd=2u
+XOFT  tail    onb     VCMI    VSS  sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
+XOFP  OUTP    onb     cmhold  VSS  sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
+XOFN  OUTN    onb     cmhold  VSS  sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
 
 *---------------------------------------------------------------- folded cascode
 * 68 uA tail, sixteen units, and a wide pair near weak inversion
@@ -66,10 +74,10 @@ XINB  foldp   INB     tail    tail sg13_hv_pmos w=480u l=0.5u ng=48 as=240p ad=2
 * its centre, where the curvature of the pairs drops out of the output
 * common mode. A 4 um load finger left the pairs 30 mV off centre, and the
 * common mode then moved 17 mV at 1 V of V_OD.
-XSKN  foldn   cmctl   vsink   VSS  sg13_hv_nmos w=36u  l=1u ng=12 as=18p ad=18p ps=44u pd=44u
-XSKP  foldp   cmctl   vsink   VSS  sg13_hv_nmos w=36u  l=1u ng=12 as=18p ad=18p ps=44u pd=44u
-XCNN  DRN     ncasc   foldn   VSS  sg13_hv_nmos w=10u  l=0.5u    as=5p  ad=5p  ps=12u pd=12u
-XCNP  DRP     ncasc   foldp   VSS  sg13_hv_nmos w=10u  l=0.5u    as=5p  ad=5p  ps=12u pd=12u
+XSKN  foldn   cmctl   VSS     VSS  sg13_hv_nmos w=36u  l=1u ng=12 as=18p ad=18p ps=44u pd=44u
+XSKP  foldp   cmctl   VSS     VSS  sg13_hv_nmos w=36u  l=1u ng=12 as=18p ad=18p ps=44u pd=44u
+XCNN  DRN     ncore   foldn   VSS  sg13_hv_nmos w=10u  l=0.5u    as=5p  ad=5p  ps=12u pd=12u
+XCNP  DRP     ncore   foldp   VSS  sg13_hv_nmos w=10u  l=0.5u    as=5p  ad=5p  ps=12u pd=12u
 
 * tops of 17 uA, four units, which also bound the output current
 XTPN  topn    pbias   vcore   VDD  sg13_hv_pmos w=32u  l=2u ng=8 as=16p ad=16p ps=40u pd=40u
@@ -109,9 +117,9 @@ XSDI  cmctl   senseb  cmtaild cmtaild  sg13_hv_pmos w=1u l=4u      as=0.5p ad=0.
 
 * cascoded loads of 4 uA, so the sinks copy cmctl at their own drain voltage
 XLCS  cmsense ncasc   ldsense VSS      sg13_hv_nmos w=2.2u l=0.5u as=1.1p ad=1.1p ps=5u pd=5u
-XLDS  ldsense cmsense vload   VSS      sg13_hv_nmos w=3u   l=1u   as=1.5p ad=1.5p ps=7u pd=7u
+XLDS  ldsense cmsense VSS     VSS      sg13_hv_nmos w=3u   l=1u   as=1.5p ad=1.5p ps=7u pd=7u
 XLCR  cmctl   ncasc   ldctl   VSS      sg13_hv_nmos w=2.2u l=0.5u as=1.1p ad=1.1p ps=5u pd=5u
-XLDR  ldctl   cmctl   vload   VSS      sg13_hv_nmos w=3u   l=1u as=1.5p ad=1.5p ps=7u pd=7u
+XLDR  ldctl   cmctl   VSS     VSS      sg13_hv_nmos w=3u   l=1u as=1.5p ad=1.5p ps=7u pd=7u
 
 * Input sensing is on only while one input is held. With both inputs
 * floating, as in the gap between the windows, their common mode follows
@@ -162,6 +170,7 @@ XHB   INB     I_HB    VCMI    VSS  sg13_hv_nmos w=4u   l=0.45u as=2p   ad=2p   p
 *---------------------------------------------------------------- threshold currents
 * the copies always flow, into INB or into VCMI
 XTS0  IBTS    IBTS    VDD     VDD  sg13_hv_pmos w=1u   l=8u    as=0.5p ad=0.5p ps=3u pd=3u
+XCTS  IBTS    VDD     cap_cmim w=10e-6 l=10e-6
 XTS1  tscopy  IBTS    VDD     VDD  sg13_hv_pmos w=1u   l=8u    as=0.5p ad=0.5p ps=3u pd=3u
 XTSI  tscopy  I_TS    INB     VSS  sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
 XTSV  tscopy  tsb     VCMI    VSS  sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
