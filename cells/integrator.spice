@@ -22,7 +22,7 @@ XBN2  pcasc   IBOTA   VSS     VSS  sg13_hv_nmos w=1u   l=2u as=0.5p ad=0.5p ps=3
 XBP0  pbias   pbias   VDD     VDD  sg13_hv_pmos w=4u   l=2u as=2p   ad=2p   ps=9u   pd=9u
 
 * The VCMI buffer has a diode of its own, because the channels that form
-* in the tail and tops as the core wakes pull pbias up by about 0.1 V.
+* in the tail and tops as the core wakes pull pbias up by 0.12 V.
 XBN4  pbuf    IBOTA   VSS     VSS  sg13_hv_nmos w=2u   l=2u as=1p   ad=1p   ps=5u   pd=5u
 XBP3  pbuf    pbuf    VDD     VDD  sg13_hv_pmos w=4u   l=2u as=2p   ad=2p   ps=9u   pd=9u
 
@@ -41,21 +41,29 @@ XRF2  VSS     VSS     cmref   cmref  sg13_hv_pmos w=1u l=20u as=0.5p ad=0.5p ps=
 XRH1  cmhold  cmhold  VDD     VDD    sg13_hv_pmos w=8u l=48u as=4p ad=4p ps=17u pd=17u
 XRH2  VSS     VSS     cmhold  cmhold sg13_hv_pmos w=8u l=20u as=4p ad=4p ps=17u pd=17u
 
-*---------------------------------------------------------------- core supply
-* While the integrator sleeps in reset, the tail and tops are cut from VDD
-* and the sinks from VSS, and both outputs are held at the common-mode
-* target. The common-mode loop stays on, so the sink gates keep their
-* operating point and the two sides wake together. The loop's own tails
-* and loads see a switch of a twelfth of the width, so that every copy
-* keeps its ratio with the 2 mV that the main switches drop.
+*---------------------------------------------------------------- core sleep
+* While the integrator is held in reset, I_ON low cuts the tail and tops
+* from VDD and pulls the NMOS cascode gates low. The sinks stay biased by
+* the common-mode loop, which stays on, so both sides wake together.
 XION  onb     I_ON    VSS     VSS  sg13_hv_nmos w=2u   l=0.45u as=1p    ad=1p    ps=5u   pd=5u
 XIOP  onb     I_ON    VDD     VDD  sg13_hv_pmos w=4u   l=0.4u  as=2p    ad=2p    ps=9u   pd=9u
+
+* supply switch, 2 mV at 102 uA, and one of a twelfth under the sense
+* tails, so that every copy of pbias keeps its ratio
 XSUP  vcore   onb     VDD     VDD  sg13_hv_pmos w=240u l=0.4u ng=15 as=120p ad=120p ps=300u pd=300u
 XSRP  vsense  VSS     VDD     VDD  sg13_hv_pmos w=20u  l=0.4u        as=10p  ad=10p  ps=25u  pd=25u
+
+* cascode gates, cut from ncasc while asleep
+* Charging ncore at the wake pulled the whole 2 uA ncasc line to 0 V, so
+* ncasc carries 1 pF and the pull-down is weak, which keeps the current
+* small in the overlap of the switches.
 XNCN  ncore   I_ON    ncasc   VSS  sg13_hv_nmos w=1u   l=0.45u as=0.5p  ad=0.5p  ps=3u   pd=3u
 XNCP  ncore   onb     ncasc   VDD  sg13_hv_pmos w=2u   l=0.4u  as=1p    ad=1p    ps=5u   pd=5u
 XNCO  ncore   onb     VSS     VSS  sg13_hv_nmos w=0.5u l=4u    as=0.25p ad=0.25p ps=2u pd=2u
 XCNC  ncasc   VSS     cap_cmim w=26e-6 l=26e-6
+
+* nodes held while asleep, so that the operating point converges and the
+* outputs wait at the common-mode target
 XOFV  vcore   I_ON    pbias   VDD  sg13_hv_pmos w=0.5u l=0.4u  as=0.25p ad=0.25p ps=2u pd=2u
 XOFT  tail    onb     VCMI    VSS  sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
 XOFP  OUTP    onb     cmhold  VSS  sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
@@ -170,6 +178,8 @@ XHB   INB     I_HB    VCMI    VSS  sg13_hv_nmos w=4u   l=0.45u as=2p   ad=2p   p
 *---------------------------------------------------------------- threshold currents
 * the copies always flow, into INB or into VCMI
 XTS0  IBTS    IBTS    VDD     VDD  sg13_hv_pmos w=1u   l=8u    as=0.5p ad=0.5p ps=3u pd=3u
+* The IBTS diode is the column's highest-impedance node. Without this
+* capacitor a whole-column run at ff, 3.6 V, -20 C stopped on it.
 XCTS  IBTS    VDD     cap_cmim w=10e-6 l=10e-6
 XTS1  tscopy  IBTS    VDD     VDD  sg13_hv_pmos w=1u   l=8u    as=0.5p ad=0.5p ps=3u pd=3u
 XTSI  tscopy  I_TS    INB     VSS  sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u

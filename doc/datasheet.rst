@@ -88,7 +88,7 @@ The following table gives the pins of the column top (cells/column.spice).
      - Comparator decision at VDIG levels, to the sequencer
    * - P_*
      - input
-     - Nineteen phase lines from the sequencer at VDIG levels
+     - Twenty phase lines from the sequencer at VDIG levels
 
 The following table gives the references and bias currents that the
 benches supply. Every reference is fed through 100 Ohm and ramps up with
@@ -173,6 +173,12 @@ Every integrating window lasts 0.5 us and starts with a one-period
 integrator reset and a one-period gap. One input takes a current while the
 other is held at VCMI, so V_OD is 0.1 V/uA. Phases that share a node never
 overlap and are one period apart.
+
+The OTA core of the integrator sleeps while the integrator is held in
+reset. Its enable (P_I_ON) rises 1.2 us before each reset release, at 19.0
+and 24.2 us, and falls one period after the Slope and Output integrations,
+so the core is on for 6.7 us of every frame. The bias, the common-mode
+loop and the VCMI buffer stay on.
 
 3.2 Mode flag
 -------------

@@ -416,6 +416,60 @@ at the three corners. slope_error reads 2.8 to 7.5 mV, and about 5.7 mV of
 the ss_cold figure is the +10 % of cap_cmim at wcs against the bench's
 nominal 10 pF.
 
+5.11 Core asleep in reset
+-------------------------
+The OTA core (tail, tops, sinks and cascodes, 102 uA) sleeps while the
+integrator is held in reset, and I_ON wakes it twelve periods before each
+reset release and keeps it on for one period after each integration, 6.7
+of every 25.3 us. Asleep, a 240/0.4 um PMOS cuts the tail and tops from
+VDD, the NMOS cascode gates are pulled to VSS, and both outputs are held on
+a copy of the common-mode target. The common-mode loop, the bias and the
+VCMI buffer stay on. column_flag at tt and 10 pA reads 0.369 mW against
+0.608 mW with the core always on (schematic, drawn pair extracted), so the
+sleep frees 0.239 mW.
+
+5.12 Wake of the core
+---------------------
+The following failures were met on the way (integrator_wake and
+integrator_windows, schematic).
+
+- The first cut cut the tail and tops only, pulled the sink gates to VSS
+  and held the outputs on cmref. At the wake the tops charged the outputs
+  with the sinks still off, the held inputs rose with them through the
+  10 pF capacitors, and VCMI jumped 482 mV at tt. The clamp also loaded the
+  weak cmref divider, which was still 0.15 V low 20 us after power-up. The
+  common-mode loop now stays on, so the sink gates keep their operating
+  point, and the outputs are held from a copy of the divider at eight
+  times its current. Holding them from cmref itself moved slope_error at
+  ss, 3.0 V, -20 C with bcs capacitors from 12.0 to 19.5 mV.
+- The channels that form in the tail and tops at the wake pulled pbias up
+  by 0.12 V, and with it the VCMI follower's bias. The follower has its own
+  diode (pbuf).
+- Cutting the sinks at their sources instead, with a switch of a twelfth
+  of the width under the loop's own loads, let the tail and folding nodes
+  drift up to 2.5 V at ss, 3.0 V, 85 C. The wake moved them by 1 to 2 V
+  onto INA and INB, and slope_error there rose from 9.3 to 15.1 mV. The
+  sinks now stay connected and only the cascode gates are cut, so the
+  folding nodes sit at VSS while asleep (8.7 mV there).
+- Cutting the cascode gates from ncasc discharged that 2 uA bias line to
+  0 V at the wake, and VCMI swung by 380 mV. ncasc now carries 1 pF of
+  cap_cmim, and the pull-down of the cascode gates is a 0.5/4 um device, so
+  that the current in the one overlap of the switches stays small.
+- With the core asleep, the operating point of integrator_windows failed in
+  gmin and source stepping at tt and ss_cold and came from ngspice's
+  transient fallback. The switched supply is tied to pbias and the tail to
+  VCMI while asleep, and the operating point now converges at once.
+
+At the wake the sinks still draw current for about 30 ns before the tail
+has charged its node, so the outputs dip and VCMI moves by 185 to 214 mV.
+VCMI is back within 1 mV and the output common mode within 10 mV 0.42 to
+0.44 us after the enable edge at tt, ss_cold and ff_hot, 0.76 us before the
+reset release. A 2 pF cap_cmim on pbias cut the step to 48 to 99 mV but
+raised slope_error at ss, 3.0 V, 85 C to 10.6 mV, and 1 pF gave 148 to
+165 mV and 9.4 mV, so neither was kept. No memory sits on VCMI at the
+Level wake (24.2 us), and memory D, parked there at the Slope wake
+(19.0 us), only sees its drain move for that time.
+
 6. Corner crossings
 ===================
 
@@ -464,6 +518,36 @@ and 58.4 mV at 5 uA. Less bias made it smaller there but larger at ss,
 the bcs crossing, 3.4 uA 9.95 and 10.7 mV, and 3.2 uA 8.6 and 11.1 mV. The
 bias alone therefore trades one crossing against the other, and the
 design keeps 4 uA.
+
+With the core asleep between windows (5.11), power while it is awake is
+cheap, so a fourth set of attempts spent current and headroom in the core
+(integrator_windows at ss, 3.0 V, -20 C with bcs capacitors and at ss,
+3.0 V, 85 C, outside CI, schematic). The sleeping core itself reads 13.2
+and 8.7 mV, against 15.1 and 9.3 mV always on. A tail of 85 uA (sinks at
+fourteen units) gave 15.9 and 8.8 mV, tops of 21 uA 22.8 and 8.0 mV, and
+sense pairs of 2/4 um 31.1 and 14.6 mV. Holding the sleeping outputs from
+cmref, which loads it, gave 12.0 mV at the bcs crossing but 15.1 mV at
+85 C. At the bcs crossing the output sense tails are the limit: at the top
+of the swing (OUTP at 1.92 V) their source sits 0.22 V below VDD, so the
+common-mode loss grows with any current that raises the sense pairs' gate
+voltage. The row stays unmet there, best 13.2 mV with the present design.
+
+6.3 Timestep failure at the IBTS input
+--------------------------------------
+column_flag at ff, 3.6 V, -20 C and 200 nA stopped with "timestep too
+small" at node ibts, 45.93 us into the run, 33 ns after the clock edge at
+which sample 2 of the judged frame ends. ibts itself was steady at 2.584 V.
+The IBTS input is a 1/8 um diode at 0.3 uA fed by the bench's ideal
+source, about 40 fF behind 0.7 Mohm, the weakest node of the column, and
+its only linear element was the 10 Gohm shunt. ngspice cut the step to
+2.5e-20 s and gave up on that node. A 10 x 10 um cap_cmim from IBTS to VDD, the source of the diode, holds the
+node. The same deck with only that capacitor added ran to the end and
+flagged the pixel log (schematic with the drawn pair extracted, core
+always on). With the sleeping core and the capacitor, the run completes at
+30 pA (linear), 200 nA and 500 nA (log). A run with the sleeping core but
+without the capacitor also completed, so the failure depends on details of
+the step sequence, and the capacitor stays. No tolerance of the simulator
+was changed.
 
 7. Model
 ========

@@ -23,8 +23,9 @@ RUNS = [
     ("integrator",  "integrator_loop",    None),
     ("integrator",  "integrator_startup", None),
     ("integrator",  "integrator_windows", None),
+    ("integrator",  "integrator_wake",    None),
     ("comparator",  "comparator_offset",  None),
-    ("column",      "column_flag",        "iph=10p,500n"),
+    ("column",      "column_flag",        "iph=10p,30p,300p,2n,50n,200n,500n"),
 ]
 
 

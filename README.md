@@ -22,7 +22,9 @@ memories store the signal and the reset less the signal, so memory D holds
 the delta-reset current. A folded-cascode fully differential integrator on
 cap_cmim integrates memory outputs and threshold currents in single-sided
 windows, and a dynamic latched comparator makes the slope and level
-decisions from which the sequencer sets the mode flag.
+decisions from which the sequencer sets the mode flag. The integrator's OTA
+core sleeps while the integrator is held in reset and wakes 1.2 us before
+each window, so it is on for 6.7 us of every 25.3 us frame.
 
 ## Results
 
