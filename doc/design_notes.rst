@@ -468,7 +468,15 @@ reset release. A 2 pF cap_cmim on pbias cut the step to 48 to 99 mV but
 raised slope_error at ss, 3.0 V, 85 C to 10.6 mV, and 1 pF gave 148 to
 165 mV and 9.4 mV, so neither was kept. No memory sits on VCMI at the
 Level wake (24.2 us), and memory D, parked there at the Slope wake
-(19.0 us), only sees its drain move for that time.
+(19.0 us), only sees its drain move for that time. At the five corner
+crossings the wake settles in 0.33 to 0.56 us.
+
+integrator_startup, from the supply ramp with the core enabled, now reads
+1.32 to 2.01 us against 0.9 to 1.08 us, since ncasc charges its 1 pF from
+2 uA. The wake costs simulation time: column_test at ss_cold and 9 uA took
+148.6 CPU-s against 114.0 CPU-s with the core always on (single runs on
+the same 8-core machine), within the 2.5 CPU-min budget with little
+margin, and column_flag at tt and 10 pA 88.8 against 75.2 CPU-s.
 
 6. Corner crossings
 ===================
