@@ -472,7 +472,7 @@ Level wake (24.2 us), and memory D, parked there at the Slope wake
 crossings the wake settles in 0.33 to 0.56 us.
 
 integrator_startup, from the supply ramp with the core enabled, now reads
-1.32 to 2.01 us against 0.9 to 1.08 us, since ncasc charges its 1 pF from
+1.32 to 2.01 us against 0.99 to 1.08 us, since ncasc charges its 1 pF from
 2 uA. The wake costs simulation time: column_test at ss_cold and 9 uA took
 148.6 CPU-s against 114.0 CPU-s with the core always on (single runs on
 the same 8-core machine), within the 2.5 CPU-min budget with little
