@@ -205,9 +205,10 @@ module sequencer (
             i_ts  <= s_out_use(next);
             i_tl  <= tl_use(next, primed_next);
 
-            // OTA core, woken ahead of each integration and kept on for
-            // one period of the reset that follows it, so that the outputs
-            // settle under common-mode feedback before the core goes off
+            // OTA core, awake from WAKE periods before each integration
+            // The core stays on for one period of the reset that follows,
+            // so the outputs settle under common-mode feedback before it
+            // sleeps.
             i_on <= spans(next, SLOPE - WAKE, SLOPE + 15) || spans(next, LEVEL - WAKE, OUTPUT + 12)
                     || late(next, primed_next, LEVEL - WAKE, OUTPUT + 12);
 
