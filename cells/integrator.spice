@@ -37,7 +37,7 @@ XRF2  VSS     VSS     cmref   cmref  sg13_hv_pmos w=1u l=20u as=0.5p ad=0.5p ps=
 
 * A copy at eight times the current holds the outputs while the core
 * sleeps and brings them to the target within the first frame after
-* power-up. Loading cmref itself moved the slope error by 7 mV.
+* power-up. Widening cmref's own divider moved the slope error by 7 mV.
 XRH1  cmhold  cmhold  VDD     VDD    sg13_hv_pmos w=8u l=48u as=4p ad=4p ps=17u pd=17u
 XRH2  VSS     VSS     cmhold  cmhold sg13_hv_pmos w=8u l=20u as=4p ad=4p ps=17u pd=17u
 

@@ -440,8 +440,9 @@ integrator_windows, schematic).
   weak cmref divider, which was still 0.15 V low 20 us after power-up. The
   common-mode loop now stays on, so the sink gates keep their operating
   point, and the outputs are held from a copy of the divider at eight
-  times its current. Holding them from cmref itself moved slope_error at
-  ss, 3.0 V, -20 C with bcs capacitors from 12.0 to 19.5 mV.
+  times its current. Widening cmref's own divider instead moved
+  slope_error at ss, 3.0 V, -20 C with bcs capacitors from 12.0 to
+  19.5 mV, even with the core kept on through the bench.
 - The channels that form in the tail and tops at the wake pulled pbias up
   by 0.12 V, and with it the VCMI follower's bias. The follower has its own
   diode (pbuf).
@@ -464,7 +465,8 @@ At the wake the sinks still draw current for about 30 ns before the tail
 has charged its node, so the outputs dip and VCMI moves by 185 to 214 mV.
 VCMI is back within 1 mV and the output common mode within 10 mV 0.42 to
 0.44 us after the enable edge at tt, ss_cold and ff_hot, 0.76 us before the
-reset release. A 2 pF cap_cmim on pbias cut the step to 48 to 99 mV but
+reset release. A 2 pF cap_cmim on pbias, with slower cascode-gate
+switches, cut the step to 48 to 99 mV but
 raised slope_error at ss, 3.0 V, 85 C to 10.6 mV, and 1 pF gave 148 to
 165 mV and 9.4 mV, so neither was kept. No memory sits on VCMI at the
 Level wake (24.2 us), and memory D, parked there at the Slope wake
@@ -533,9 +535,8 @@ cheap, so a fourth set of attempts spent current and headroom in the core
 3.0 V, 85 C, outside CI, schematic). The sleeping core itself reads 13.2
 and 8.7 mV, against 15.1 and 9.3 mV always on. A tail of 85 uA (sinks at
 fourteen units) gave 15.9 and 8.8 mV, tops of 21 uA 22.8 and 8.0 mV, and
-sense pairs of 2/4 um 31.1 and 14.6 mV. Holding the sleeping outputs from
-cmref, which loads it, gave 12.0 mV at the bcs crossing but 15.1 mV at
-85 C. At the bcs crossing the output sense tails are the limit: at the top
+sense pairs of 2/4 um 31.1 and 14.6 mV. Cutting the sinks at their
+sources (5.12) gave 12.3 mV at the bcs crossing but 15.1 mV at 85 C. At the bcs crossing the output sense tails are the limit: at the top
 of the swing (OUTP at 1.92 V) their source sits 0.22 V below VDD, so the
 common-mode loss grows with any current that raises the sense pairs' gate
 voltage. The row stays unmet there, best 13.2 mV with the present design.
