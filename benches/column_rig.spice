@@ -112,14 +112,15 @@ RQLAT   q_latch  p_latch  1k
 RQION   q_i_on   p_i_on   1k
 
 * ---------------------------------------------------------------- simulator
-* Whole-column runs take KLU, a relative tolerance of 5e-4 and a truncation
+* Whole-column runs take KLU, a relative tolerance of 3e-4 and a truncation
 * tolerance of 3, in place of the 1e-4 of the block benches and the 1 that
 * ngspice forces on any deck with XSPICE devices. Together they cut a
-* column_test run at tt from 76 to 48 CPU-s, and moved its offsets by less
-* than 0.5 nA and the column_flag figures at ss_cold and ff_hot by less than
-* 0.3 mV and 0.2 nA. The trapezoidal rule stopped with "timestep too small"
-* at ss_cold, as did a truncation tolerance of 4 at tt.
-.options klu reltol=5e-4
+* column_test run at tt from 76 to 52 CPU-s and moved its offsets by less
+* than 0.1 nA. A relative tolerance of 5e-4 stopped with "timestep too
+* small" in 3 of 57 runs, at the photodiode junction in start-up and at VY,
+* and a truncation tolerance of 4 at tt, as did the trapezoidal rule at
+* ss_cold.
+.options klu reltol=3e-4
 .control
 set xtrtol=3
 .endc

@@ -119,11 +119,14 @@ for xspice 'A' devices"). Only the control variable xtrtol overrides it.
 A column_test run at tt spent most of its 10,616 accepted time points in
 clusters of about 90 steps after each phase edge, 20 to 30 ps long while
 the level shifters and the memory's phase inverters switch, and 83 % of
-its time in device evaluation. With xtrtol at 3, KLU and a reltol of 5e-4
-the same run took 48 s in place of 76 s and its offsets moved by less than
-0.5 nA. column_flag at ss_cold (500 nA) and ff_hot (10 pA) moved by at most
-0.3 mV of V_OD and 0.2 nA of I_DR. An xtrtol of 4 or 7 stopped with
-"timestep too small" at tt, and the trapezoidal rule did so at ss_cold.
+its time in device evaluation. With xtrtol at 3 and KLU the same run took
+52 s in place of 76 s and its offsets moved by less than 0.1 nA. A reltol
+of 5e-4 on top took another 7 % off and moved column_flag at ss_cold and
+ff_hot by at most 0.3 mV of V_OD, but in a CI run on commit 64bb5f5 three
+of the 57 whole-column runs stopped with "timestep too small" (a mismatch
+sample at the photodiode junction 0.44 us into start-up, and ff_hot at
+5 nA at VY), so the rig keeps 3e-4. An xtrtol of 4 or 7 stopped the same
+way at tt, and the trapezoidal rule at ss_cold.
 Compressing the idle stretches of the test frames cut the time points by a
 quarter but not the CPU time, since an idle step costs a fraction of an
 edge step, and it moved the check frame's offset from 16.5 to 2.7 nA, so it
