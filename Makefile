@@ -9,7 +9,7 @@ SEQ_SO  := $(BUILD)/seq/seq_cosim.so
 RTL     := rtl/sequencer.sv rtl/seq_cosim.sv
 GDS     := $(BUILD)/gds/srmem_pair.gds
 
-.PHONY: all seq seq-sim layout test signoff column crossings flow pending clean
+.PHONY: all seq seq-sim layout test signoff column crossings linearity flow pending clean
 
 all: seq
 
@@ -49,6 +49,11 @@ column: seq
 # each block's shortest bench at the corner crossings, outside CI
 crossings: seq
 	$(PYTHON) scripts/crossings.py
+
+# calibrated test-mode linearity of the whole column at three corners,
+# outside CI, rewriting doc/linearity.rst
+linearity: seq layout
+	$(PYTHON) scripts/linearity.py
 
 # sequencer through the stock ORFS flow, rewriting flow/results.txt
 flow:

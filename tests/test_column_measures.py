@@ -85,6 +85,15 @@ def test_output_current_sign_and_scale(tmp_path):
     assert figures["offset_na"] == pytest.approx(-3000.0, rel=1e-3)
 
 
+def test_test_frame_readings(tmp_path):
+    figures, _ = run(tmp_path)
+    assert figures["test_dro_ua"] == pytest.approx(7.0, rel=1e-3)
+    assert figures["test_vod_mv"] == pytest.approx(55.0, rel=1e-3)
+    figures, _ = run(tmp_path, idro="-2u", vod_output="-30m")
+    assert figures["test_dro_ua"] == pytest.approx(-2.0, rel=1e-3)
+    assert figures["test_vod_mv"] == pytest.approx(-30.0, rel=1e-3)
+
+
 def test_reset_error(tmp_path):
     figures, _ = run(tmp_path)
     assert figures["reset_error_mv"] == pytest.approx(3.0, rel=1e-2)

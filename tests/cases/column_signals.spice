@@ -27,13 +27,15 @@ ILDR  vrst_s 0 1u
 VLOGS vlog_s 0 1.6
 ILDL  vlog_s 0 2u
 
-* integrator outputs, +40 mV at the slope decision and -70 mV at the level
-* decision
+* integrator outputs, +40 mV at the slope decision, -70 mV at the level
+* decision and +55 mV after the output window
 .param vod_slope = 40m
 .param vod_level = -70m
+.param vod_output = 55m
 VOUTN outn 0 1.2
 VOUTP outp 0 pwl(0 1.2 {t1 + 21.3u} 1.2 {t1 + 21.4u} {1.2 + vod_slope} {t1 + 21.6u} {1.2 + vod_slope}
-+ {t1 + 21.7u} 1.2 {t1 + 26.5u} 1.2 {t1 + 26.6u} {1.2 + vod_level} {t1 + 26.8u} {1.2 + vod_level} {t1 + 26.9u} 1.2)
++ {t1 + 21.7u} 1.2 {t1 + 26.5u} 1.2 {t1 + 26.6u} {1.2 + vod_level} {t1 + 26.8u} {1.2 + vod_level} {t1 + 26.9u} 1.2
++ {t1 + 27.5u} 1.2 {t1 + 27.6u} {1.2 + vod_output} {t1 + 27.8u} {1.2 + vod_output} {t1 + 27.9u} 1.2)
 
 * mode flag from the sequencer
 VMODE mode_a 0 pwl(0 0 {t1 + 26.8u} 0 {t1 + 26.81u} {mode_level})
