@@ -163,7 +163,7 @@ class Copy:
 @dataclass
 class Integrator:
     """Reading V_OD of a window against the current delivered into it."""
-    coefficients: np.ndarray         # V_OD = v0 + g I + c I^2
+    coefficients: np.ndarray         # V_OD = v0 + g I + c2 I^2 + c3 I^3
 
     def __call__(self, current):
         return evaluate(self.coefficients, np.asarray(current, dtype=float))

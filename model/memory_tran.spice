@@ -14,8 +14,12 @@ model memory_tran: memory pair transfer against stored current, integrator windo
 * bus currents of the cycles, which the model script sets
 .param ib    = 10u
 .param ia0   = 10u
-.param ia1   = 5u
-.param ia2   = 0
+.param ia1   = 8.333u
+.param ia2   = 6.667u
+.param ia3   = 5u
+.param ia4   = 3.333u
+.param ia5   = 1.667u
+.param ia6   = 0
 
 *----------------------------------------------------------------------
 * Supplies and bias currents
@@ -35,11 +39,16 @@ ribota VDD IBOTA 100Meg
 * Conveyor driver
 *----------------------------------------------------------------------
 * Each cycle of 5 us from 1 us takes ia into memory S and then ib, less
-* the copy in S, into memory D.
+* the copy in S, into memory D, so the seven cycles store seven currents
+* from 0 to 10 uA in each memory.
 ipixel VDD X pwl(0 {ia0} 1u {ia0}
-+ {3.4u-th} {ia0} {3.4u+th} {ib} {6.0u-th} {ib} {6.0u+th} {ia1}
-+ {8.4u-th} {ia1} {8.4u+th} {ib} {11.0u-th} {ib} {11.0u+th} {ia2}
-+ {13.4u-th} {ia2} {13.4u+th} {ib})
++ {3.4u-th}  {ia0} {3.4u+th}  {ib} {6.0u-th}  {ib} {6.0u+th}  {ia1}
++ {8.4u-th}  {ia1} {8.4u+th}  {ib} {11.0u-th} {ib} {11.0u+th} {ia2}
++ {13.4u-th} {ia2} {13.4u+th} {ib} {16.0u-th} {ib} {16.0u+th} {ia3}
++ {18.4u-th} {ia3} {18.4u+th} {ib} {21.0u-th} {ib} {21.0u+th} {ia4}
++ {23.4u-th} {ia4} {23.4u+th} {ib} {26.0u-th} {ib} {26.0u+th} {ia5}
++ {28.4u-th} {ia5} {28.4u+th} {ib} {31.0u-th} {ib} {31.0u+th} {ia6}
++ {33.4u-th} {ia6} {33.4u+th} {ib})
 rpixel VDD X 100Meg
 cbus   X 0 2p
 XCCI VDD 0 X vy Z IBCCI cci
@@ -163,7 +172,7 @@ CWSELB selb 0 50f
 .nodeset v(X)={vdd-0.25} v(Z)={vdd-1.2} v(VCMI)=0.85 v(INA)=0.85 v(INB)=0.85
 .save i(vins) i(vind) i(vouts) i(voutd) i(VBUS) v(X) v(INA) v(INB) v(VCMI) v(OUTP) v(OUTN) v(pd)
 .save v(xmem.n_s) v(xmem.n_d) v(xmem.gp_s) v(xmem.gn_s) v(xmem.gp_d) v(xmem.gn_d)
-.tran 20n 16.9u
+.tran 20n 36.9u
 
 *----------------------------------------------------------------------
 * Figures of each cycle

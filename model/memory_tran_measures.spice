@@ -57,3 +57,70 @@
 .meas tran vcmi_d_2    avg v(VCMI) from=16.25u to=16.65u
 .meas tran vod_t_2     find par('v(OUTP) - v(OUTN)') at=12.85u
 
+* cycle 3
+.meas tran bus_3       avg v(X) from=17.2u to=18.2u
+.meas tran stored_s_3  find i(vins) at={18.2u-th-2n}
+.meas tran node_s_3    find v(xmem.n_s) at={18.2u-th-2n}
+.meas tran gp_s_3      find v(xmem.gp_s) at=18.3u
+.meas tran gn_s_3      find v(xmem.gn_s) at=18.3u
+.meas tran restore_s_3 find i(vins) at={20.8u-th-2n}
+.meas tran stored_d_3  find i(vind) at={20.8u-th-2n}
+.meas tran node_d_3    find v(xmem.n_d) at={20.8u-th-2n}
+.meas tran gp_d_3      find v(xmem.gp_d) at=20.9u
+.meas tran gn_d_3      find v(xmem.gn_d) at=20.9u
+.meas tran charge_d_3  integ i(voutd) from=21.15u to=21.75u
+.meas tran vod_d_3     find par('v(OUTP) - v(OUTN)') at=21.75u
+.meas tran ina_d_3     avg v(INA) from=21.25u to=21.65u
+.meas tran vcmi_d_3    avg v(VCMI) from=21.25u to=21.65u
+.meas tran vod_t_3     find par('v(OUTP) - v(OUTN)') at=17.85u
+
+* cycle 4
+.meas tran bus_4       avg v(X) from=22.2u to=23.2u
+.meas tran stored_s_4  find i(vins) at={23.2u-th-2n}
+.meas tran node_s_4    find v(xmem.n_s) at={23.2u-th-2n}
+.meas tran gp_s_4      find v(xmem.gp_s) at=23.3u
+.meas tran gn_s_4      find v(xmem.gn_s) at=23.3u
+.meas tran restore_s_4 find i(vins) at={25.8u-th-2n}
+.meas tran stored_d_4  find i(vind) at={25.8u-th-2n}
+.meas tran node_d_4    find v(xmem.n_d) at={25.8u-th-2n}
+.meas tran gp_d_4      find v(xmem.gp_d) at=25.9u
+.meas tran gn_d_4      find v(xmem.gn_d) at=25.9u
+.meas tran charge_d_4  integ i(voutd) from=26.15u to=26.75u
+.meas tran vod_d_4     find par('v(OUTP) - v(OUTN)') at=26.75u
+.meas tran ina_d_4     avg v(INA) from=26.25u to=26.65u
+.meas tran vcmi_d_4    avg v(VCMI) from=26.25u to=26.65u
+.meas tran vod_t_4     find par('v(OUTP) - v(OUTN)') at=22.85u
+
+* cycle 5
+.meas tran bus_5       avg v(X) from=27.2u to=28.2u
+.meas tran stored_s_5  find i(vins) at={28.2u-th-2n}
+.meas tran node_s_5    find v(xmem.n_s) at={28.2u-th-2n}
+.meas tran gp_s_5      find v(xmem.gp_s) at=28.3u
+.meas tran gn_s_5      find v(xmem.gn_s) at=28.3u
+.meas tran restore_s_5 find i(vins) at={30.8u-th-2n}
+.meas tran stored_d_5  find i(vind) at={30.8u-th-2n}
+.meas tran node_d_5    find v(xmem.n_d) at={30.8u-th-2n}
+.meas tran gp_d_5      find v(xmem.gp_d) at=30.9u
+.meas tran gn_d_5      find v(xmem.gn_d) at=30.9u
+.meas tran charge_d_5  integ i(voutd) from=31.15u to=31.75u
+.meas tran vod_d_5     find par('v(OUTP) - v(OUTN)') at=31.75u
+.meas tran ina_d_5     avg v(INA) from=31.25u to=31.65u
+.meas tran vcmi_d_5    avg v(VCMI) from=31.25u to=31.65u
+.meas tran vod_t_5     find par('v(OUTP) - v(OUTN)') at=27.85u
+
+* cycle 6
+.meas tran bus_6       avg v(X) from=32.2u to=33.2u
+.meas tran stored_s_6  find i(vins) at={33.2u-th-2n}
+.meas tran node_s_6    find v(xmem.n_s) at={33.2u-th-2n}
+.meas tran gp_s_6      find v(xmem.gp_s) at=33.3u
+.meas tran gn_s_6      find v(xmem.gn_s) at=33.3u
+.meas tran restore_s_6 find i(vins) at={35.8u-th-2n}
+.meas tran stored_d_6  find i(vind) at={35.8u-th-2n}
+.meas tran node_d_6    find v(xmem.n_d) at={35.8u-th-2n}
+.meas tran gp_d_6      find v(xmem.gp_d) at=35.9u
+.meas tran gn_d_6      find v(xmem.gn_d) at=35.9u
+.meas tran charge_d_6  integ i(voutd) from=36.15u to=36.75u
+.meas tran vod_d_6     find par('v(OUTP) - v(OUTN)') at=36.75u
+.meas tran ina_d_6     avg v(INA) from=36.25u to=36.65u
+.meas tran vcmi_d_6    avg v(VCMI) from=36.25u to=36.65u
+.meas tran vod_t_6     find par('v(OUTP) - v(OUTN)') at=32.85u

@@ -22,7 +22,10 @@ HERE = Path(__file__).resolve().parent
 WINDOW = 0.5e-6                  # integrating window, s
 WINDOW_DC_RESISTANCE = 100e3     # across each integrating capacitor in the window noise deck, Ohm
 BUS_SHUNT = 100e6                # the transient's shunt beside its bus current source, Ohm
-STORED_BUS = (10e-6, 5e-6, 0.0)  # bus current into S in each cycle of the transient
+# bus current into S in each cycle of the transient, so D stores 0 to 10 uA
+STORED_BUS = (10e-6, 8.333e-6, 6.667e-6, 5e-6, 3.333e-6, 1.667e-6, 0.0)
+HOLD_CYCLES = (0, 3, 6)          # cycles whose held gates the hold deck takes
+TRANSFER_DEGREE = 3              # of the memory, restore and integrator transfers
 RESTORE_BUS = 10e-6              # bus current while D samples
 RELEASE_TO_FREE = 0.9e-6         # reset release to pd_free, as memory_tran measures them
 FREE_TO_SAMPLE = 5.18e-6         # pd_free to pd_sample
@@ -183,18 +186,18 @@ def fit_path(folder):
 
 def run_memory(folder):
     names = ["pd_held", "pd_free", "pd_sample", "bus_s", "bus_r"]
-    for k in range(3):
+    for k in range(len(STORED_BUS)):
         names += [f"{name}_{k}" for name in ("bus", "stored_s", "node_s", "gp_s", "gn_s", "restore_s", "stored_d",
                                              "node_d", "gp_d", "gn_d", "charge_d", "vod_d", "ina_d", "vcmi_d",
                                              "vod_t")]
-    currents = {f"ia{k}": STORED_BUS[k] for k in range(3)}
+    currents = {f"ia{k}": current for k, current in enumerate(STORED_BUS)}
     currents["ib"] = RESTORE_BUS
     log = spice_run.run(HERE / "memory_tran.spice", folder, "memory_tran", parameters=currents)
     return spice_run.figures(log, names)
 
 
 def fit_memory(figures, conveyor_dc, vdd):
-    cycles = range(3)
+    cycles = range(len(STORED_BUS))
     bus = np.array([STORED_BUS[k] + (vdd - figures[f"bus_{k}"]) / BUS_SHUNT for k in cycles])
     stored_s = np.array([figures[f"stored_s_{k}"] for k in cycles])
     restore_s = np.array([figures[f"restore_s_{k}"] for k in cycles])
@@ -207,9 +210,9 @@ def fit_memory(figures, conveyor_dc, vdd):
     shift = fitting.polynomial(bus, stored_s - fitting.evaluate(conveyor_dc, bus), 1)
     conveyor = np.array(conveyor_dc, dtype=float)
     conveyor[:2] += shift
-    memory = fitting.polynomial(stored_d, delivered_d, 2)
-    restore = fitting.polynomial(stored_s, restore_s, 2)
-    integrator = fitting.polynomial(delivered_d, reading, 2)
+    memory = fitting.polynomial(stored_d, delivered_d, TRANSFER_DEGREE)
+    restore = fitting.polynomial(stored_s, restore_s, TRANSFER_DEGREE)
+    integrator = fitting.polynomial(delivered_d, reading, TRANSFER_DEGREE)
     gain = integrator[1]
     ibts = (figures["vod_t_2"] - figures["vod_t_0"]) / gain
     ibtl = (figures["vod_t_2"] - figures["vod_t_1"]) / gain
@@ -227,8 +230,8 @@ def hold_values(figures, prefix, cycle):
 
 def fit_hold(folder, figures, memory):
     holds = {}
-    for k in range(3):
-        holds.update(hold_values(figures, f"xmem{k}", k))
+    for index, cycle in enumerate(HOLD_CYCLES):
+        holds.update(hold_values(figures, f"xmem{index}", cycle))
     netlist.run(HERE / "memory_hold.spice", folder, "memory_hold", holds=holds,
                 parameters={"vcmi": float(np.mean(memory["vcmi"]))}, probed=("xmem2.gn_d",))
     data = spice_run.table(folder / "memory_hold.txt", ["v-sweep"] + [f"i(v{side}{k})" for k in range(3) for side in "sd"])
@@ -238,9 +241,12 @@ def fit_hold(folder, figures, memory):
     conductance = np.array([-np.polyfit(voltage, data[f"i(vd{k})"], 1)[0] for k in range(3)])
     fine_gate = -gate["i(vhold_xmem2_gn_d)"][0].imag / (2 * math.pi * gate["frequency"][0].real)
     # injection and feedthrough: the error the memory would show if read at its own sampling voltage
-    error = memory["delivered_d"] - memory["stored_d"]
-    injection = error - conductance * (memory["read_voltage"] - memory["node_voltage"])
-    return dict(conductance=conductance, injection=injection, fine_gate=fine_gate)
+    chosen = list(HOLD_CYCLES)
+    error = memory["delivered_d"][chosen] - memory["stored_d"][chosen]
+    injection = error - conductance * (memory["read_voltage"][chosen] - memory["node_voltage"][chosen])
+    return dict(conductance=conductance, injection=injection, fine_gate=fine_gate, stored=memory["stored_d"][chosen],
+                delivered=memory["delivered_d"][chosen], read_voltage=memory["read_voltage"][chosen],
+                vcmi=memory["vcmi"][chosen])
 
 
 # ---------------------------------------------------------------- noise
@@ -478,15 +484,15 @@ def parameter_table(column, report, figures):
         ("conveyor_offset", column.conveyor.offset, "A", "path_dc shape, memory_tran stored currents"),
         ("conveyor_fit_error", memory["conveyor_error"], "A", "worst at the stored currents"),
     ]
-    for index, (stored, injection, conductance) in enumerate(zip(memory["stored_d"], hold["injection"],
-                                                                 hold["conductance"])):
+    for index, stored in enumerate(memory["stored_d"]):
         rows += [(f"memory_d_error_at_{stored * 1e6:.1f}u", memory["delivered_d"][index] - stored, "A",
                   "memory_tran, read into the integrator"),
-                 (f"memory_d_injection_at_{stored * 1e6:.1f}u", injection, "A",
-                  "injection and feedthrough, read at the sampling voltage"),
-                 (f"memory_d_output_conductance_at_{stored * 1e6:.1f}u", conductance, "S", "memory_hold"),
                  (f"integrator_input_excursion_at_{stored * 1e6:.1f}u",
                   memory["read_voltage"][index] - memory["vcmi"][index], "V", "memory_tran, INA less VCMI")]
+    for stored, injection, conductance in zip(hold["stored"], hold["injection"], hold["conductance"]):
+        rows += [(f"memory_d_injection_at_{stored * 1e6:.1f}u", injection, "A",
+                  "injection and feedthrough, read at the sampling voltage"),
+                 (f"memory_d_output_conductance_at_{stored * 1e6:.1f}u", conductance, "S", "memory_hold")]
     rows += [
         ("memory_gain_error", column.memory.gain - 1, "", "memory_tran, linear term"),
         ("memory_offset", column.memory.offset, "A", "memory_tran"),
@@ -495,6 +501,7 @@ def parameter_table(column, report, figures):
         ("integrator_offset", column.integrator.coefficients[0], "V", "memory_tran"),
         ("integrator_gain", column.integrator.gain, "V/A", "memory_tran, per 0.5 us window (nominal 1e5)"),
         ("integrator_curvature", column.integrator.coefficients[2], "V/A^2", "memory_tran"),
+        ("integrator_cubic", column.integrator.coefficients[3], "V/A^3", "memory_tran"),
         ("ibts_seen", column.ibts, "A", "memory_tran threshold window"),
         ("ibtl_seen", column.ibtl, "A", "memory_tran threshold window"),
         ("comparator_sigma", column.comparator_sigma, "V", "Pelgrom, input and latch pairs, upper bound"),
