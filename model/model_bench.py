@@ -3,6 +3,7 @@
 # model_bench.py  Column model fitted at the corner of the run
 # ----------------------------------------------------------------------
 import math
+import os
 import re
 import resource
 import sys
@@ -31,6 +32,7 @@ RELEASE_TO_FREE = 0.9e-6         # reset release to pd_free, as memory_tran meas
 FREE_TO_SAMPLE = 5.18e-6         # pd_free to pd_sample
 DISTINCT_STEP = 0.2e-6           # smallest decade step of I_DR that stays distinct, as the log_step row
 LINEARITY_STEP_UA = 0.05
+RECORD = HERE / "linearity_record.txt"   # whole-column record that make linearity writes
 TRANSFER_PER_DECADE = 8
 EPSILON_OX = 3.9 * 8.8541878128e-12
 
@@ -407,6 +409,37 @@ def linearity(column, offset):
     return worst, fitted
 
 
+def recorded_linearity(path, corner):
+    """Worst calibrated error in % FS of the whole-column record at corner.
+
+    Each line of the record holds a corner, its worst error in % FS and the
+    ITEST in uA where it falls. Lines starting with # are comments.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path} is missing")
+    found = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        fields = text.split()
+        try:
+            if len(fields) != 3:
+                raise ValueError
+            worst, level = float(fields[1]), float(fields[2])
+        except ValueError:
+            raise ModelError(f"{path}:{number}: expected a corner, an error and an ITEST, got {text!r}") from None
+        if not (math.isfinite(worst) and worst >= 0 and math.isfinite(level)):
+            raise ModelError(f"{path}:{number}: not a worst error: {text!r}")
+        if fields[0] in found:
+            raise ModelError(f"{path}:{number}: corner {fields[0]} appears twice")
+        found[fields[0]] = worst
+    if corner not in found:
+        raise ModelError(f"{path} holds no record at {corner}")
+    return found[corner]
+
+
 def square_law_error(column, crossing):
     """Worst departure of I_DR less its dark value from proportion to the
     photocurrent, relative, from 20 pA to where I_DR reaches crossing (A)."""
@@ -568,6 +601,16 @@ def main():
         return 1
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
+    # The ratio to the whole-column record is left out where the record has
+    # no figure at this corner, so only its own row fails.
+    try:
+        record = recorded_linearity(RECORD, os.environ.get("SIGNOFF_CORNER", ""))
+        figures["linearity_record_pct"] = record
+        figures["linearity_ratio"] = figures["linearity_pct"] / record
+    except ModelError as error:
+        print(f"note: {error}", file=sys.stderr)
+    except ZeroDivisionError:
+        print("note: the whole-column record reads no error", file=sys.stderr)
     figures["cpu_s"] = used.ru_utime + used.ru_stime + own.ru_utime + own.ru_stime
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

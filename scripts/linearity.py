@@ -197,11 +197,24 @@ Runs
 """ % (commit, datetime.date.today().isoformat(), view, "\n".join(worst_rows), "\n".join(sections), cpu, runs)
 
 
+def record_text(commit, records):
+    """The worst error of the integrator reading at each completed corner, for the model bench."""
+    lines = ["# linearity_record.txt  Whole-column linearity, written by make linearity",
+             "# commit %s, memory pair extracted, rest schematic, integrator reading" % commit,
+             "# corner  worst error in %% FS  at ITEST in uA"]
+    for corner in CORNERS:
+        if corner in records:
+            level, error = worst(records[corner][MAIN_READING])
+            lines.append("%-8s %.4f  %g" % (corner, abs(error), level))
+    return "\n".join(lines) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", default="build/linearity")
     parser.add_argument("--output", default="doc/linearity.rst")
+    parser.add_argument("--record", default="model/linearity_record.txt")
     args = parser.parse_args()
 
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
@@ -228,6 +241,7 @@ def main():
     view = "; ".join(sorted(set(views))) or "unknown"
     times = cpu_seconds(args.out)
     (ROOT / args.output).write_text(document(commit, view, commands, records, failures, times))
+    (ROOT / args.record).write_text(record_text(commit, records))
     return 1 if failures else 0
 
 

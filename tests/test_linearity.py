@@ -9,6 +9,9 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import linearity  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import model_bench  # noqa: E402
+
 CASES = Path(__file__).resolve().parent / "cases"
 # V_OD = 3 mV + 100 mV/uA (I + 1e-4 I (I - 1)(I - 9)), DRO 2.5 nA above ITEST
 OUTPUT = (CASES / "linearity_output.txt").read_text()
@@ -114,3 +117,35 @@ def test_readings_that_do_not_rise_fail():
     readings[5.0] = float("inf")
     with pytest.raises(ValueError):
         linearity.errors_pct_fs(readings)
+
+
+# ---------------------------------------------------------------- record for the model
+def test_record_round_trip(tmp_path):
+    record = linearity.corner_record(linearity.parse_runs(OUTPUT, "tt"))
+    path = tmp_path / "record.txt"
+    path.write_text(linearity.record_text("abc1234", {"tt": record}))
+    assert model_bench.recorded_linearity(path, "tt") == pytest.approx(0.09)
+    with pytest.raises(model_bench.ModelError):
+        model_bench.recorded_linearity(path, "ff_hot")
+
+
+def test_record_in_both_orders(tmp_path):
+    path = tmp_path / "record.txt"
+    path.write_text("# head\ntt 0.18 5\nff_hot 0.28 7\n")
+    assert model_bench.recorded_linearity(path, "ff_hot") == pytest.approx(0.28)
+    path.write_text("ff_hot 0.28 7\ntt 0.18 5\n")
+    assert model_bench.recorded_linearity(path, "tt") == pytest.approx(0.18)
+
+
+@pytest.mark.parametrize("text", ["tt 0.18\n", "tt zero 5\n", "tt nan 5\n", "tt -0.1 5\n",
+                                  "tt 0.18 5\ntt 0.2 5\n"])
+def test_garbled_record_fails(tmp_path, text):
+    path = tmp_path / "record.txt"
+    path.write_text(text)
+    with pytest.raises(model_bench.ModelError):
+        model_bench.recorded_linearity(path, "tt")
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(model_bench.ModelError):
+        model_bench.recorded_linearity(tmp_path / "none.txt", "tt")
