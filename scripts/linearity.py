@@ -201,7 +201,7 @@ def record_text(commit, records):
     """The worst error of the integrator reading at each completed corner, for the model bench."""
     lines = ["# linearity_record.txt  Whole-column linearity, written by make linearity",
              "# commit %s, memory pair extracted, rest schematic, integrator reading" % commit,
-             "# corner  worst error in %% FS  at ITEST in uA"]
+             "# corner  worst error in % FS  at ITEST in uA"]
     for corner in CORNERS:
         if corner in records:
             level, error = worst(records[corner][MAIN_READING])
