@@ -403,6 +403,67 @@ The following table gives the figures of the logic.
 The routed sequencer holds 616 cells (33 registers) and 6537 um2 of cell
 area on a die of 178.5 by 178.5 um (flow/results.txt).
 
+4.5 Linearity and spreads
+-------------------------
+
+The following table gives the calibrated test-mode linearity of the whole
+column on transistors beside the model's. The transistor figures come from
+one run of ``make linearity`` at commit 7af7061 (column_test at nine ITEST
+levels from 0 to 10 uA, calibrated at 0, 1 and 9 uA by model/calibrate.py,
+integrator reading, memory pair extracted and rest schematic), recorded in
+doc/linearity.rst. The model figures come from single runs of ``signoff sim
+signoff/biolinlog.toml model --corner C --samples 0`` on the commit that
+adds this table. The model bench prints the record and the ratio as
+linearity_record_pct and linearity_ratio.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors (% FS)
+     - Model (% FS)
+     - Model over transistors
+   * - tt
+     - 0.142 (5 uA)
+     - 0.109
+     - 0.77
+   * - ss_cold
+     - 0.083 (5 uA)
+     - 0.144
+     - 1.74
+   * - ff_hot
+     - 0.240 (5 uA)
+     - 0.081
+     - 0.34, below the two thirds aimed at
+
+The following table gives the spreads under fixed-seed mismatch at tt,
+from the transistor samples and from the model's Pelgrom estimate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Transistor samples
+     - Model
+   * - Column offset after delta-reset, 3 sigma about the mean
+     - about 11 nA (column_test, 30 samples, extracted pair)
+     - 3.5 nA (fine switches of S and D)
+   * - Pedestal, sigma
+     - 5.6 nA (pixel_pedestal, 30 samples, schematic)
+     - 2.8 nA (reset and readout transistors)
+   * - Uncalibrated gain of the conveyor's Z copy, 0 to 10 uA
+     - mean -0.11 %, sigma 1.80 %, mean less and plus 3 sigma -5.49 to
+       +5.28 % (cci_gain, 30 samples, schematic)
+     - not modelled
+
+The model's spreads stay below the samples'. The memory pair alone gives
+a sigma of 1.7 nA in a short memory transient, against the model's
+1.2 nA, and the rest of the offset spread comes from blocks outside the
+pair (design notes 7.11). The conveyor's gain spread is removed by the
+ITEST calibration, but it exceeds the 5 % band of the uncalibrated
+test-mode readout in about one column in 200, so that row holds only for
+the typical column.
+
 5. Transfer and the flag near the knee
 ======================================
 
@@ -584,7 +645,7 @@ The following table gives the calibration figures.
      - View
    * - Linearity after calibration, ITEST 0 to 10 uA, with the 3-sigma
        column offset of either sign
-     - 0.005 (tt), 0.005 (ss_cold), 0.017 % FS (ff_hot)
+     - 0.109 (tt), 0.144 (ss_cold), 0.081 % FS (ff_hot)
      - model
    * - Test-mirror gain error at 10 uA
      - 0.006 % at worst
@@ -605,9 +666,10 @@ up to 3.6 % (tt), 5.8 % (ss_cold) and 0.20 % (ff_hot) between 20 pA and the
 IBTL crossing (model), and this is stated apart from the column's
 calibrated accuracy.
 
-The model characterises the memories and the integrator at three stored
-currents (0, 5 and 10 uA), so a cubic error in them does not enter the
-linearity figure. The memory pattern bench bounds it, since the error of
+The model characterises the memories and the integrator at seven stored
+currents from 0 to 10 uA with cubic fits, and section 4.5 compares its
+linearity with the whole column's. The memory pattern bench bounds the
+memory's share, since the error of
 either memory stays within 25.3 nA (0.25 % FS) at five currents from 0 to
 10 uA at the three corners (figure 2).
 

@@ -556,3 +556,46 @@ mismatch of devices that the model does not hold. Which devices they are
 was not simulated. The calibration removes the offset through the
 zero reading whatever its size, so the linearity figure does not depend on
 it.
+
+7.10 Memory and integrator transfers at seven currents
+------------------------------------------------------
+The transistor record of ``make linearity`` (doc/linearity.rst, commit
+7af7061, memory pair extracted, rest schematic) leaves 0.142 % FS (tt),
+0.083 % FS (ss_cold) and 0.240 % FS (ff_hot) after calibration, each
+peaking at 5 uA, while the model read 0.005 to 0.017 % FS. The memory
+transient now steps through seven stored currents from 0 to 10 uA (seven
+5 us cycles, 36.9 us), and the memory, restore and integrator transfers are
+cubic fits. At tt the memory error runs from +10.8 nA at zero to -21.2 nA
+at 8.3 uA and the integrator's cubic residual from a quadratic fit is
+0.13 mV, so both bows enter the model. The model bench (single runs,
+``signoff sim signoff/biolinlog.toml model --corner C --samples 0``) then
+reads 0.109 % FS at tt, 0.144 % FS at ss_cold and 0.081 % FS at ff_hot,
+0.77, 1.74 and 0.34 times the record. The model bench takes 52 CPU-s at
+tt, 75 at ss_cold and 50 at ff_hot. At ff_hot the model still misses two
+thirds of the bow, and no further attempt was run. The whole column reads
+memory D twice (Level and Output windows) and holds it 2.4 us, and its S
+is read into INB between its write and its restore, which the memory
+transient does not do; these are the candidates that remain.
+
+7.11 Column offset read as charge and as current
+------------------------------------------------
+The model's test-frame offset is -15.3 nA at tt, while column_test reads
++17.4 nA of DRO current at ITEST of 0. The memory transient, set to store
+zero in both memories, gives -11.4 nA as charge over the window and
++30.4 nA as the mean current inside it, so about 32 nA of charge (16 fC)
+flows at the edges of the read. The model takes the charge, which the
+integrator sees, and the offset figure of column_test takes the current
+inside the window. Calibration subtracts either through the zero reading.
+
+The same deck was run under 20 fixed-seed mismatch samples at tt (outside
+CI, memory pair extracted, rest schematic, each block's mismatch switched
+by the kit's mm_ok instance parameter). With every block mismatched the
+window current has a sigma of 8.1 nA. With the memory pair alone it is
+1.7 nA, against the model's 1.2 nA from the charge of the fine switches.
+The missing spread therefore lies outside the pair (the conveyor and the
+integrator are in that deck), and which block carries it was not run.
+The kit also varies every device's width and length by 3 nm (sigma),
+which the model's Pelgrom terms do not hold. For the 12/0.4 um reset
+transistor that is 0.75 % of its channel charge against 0.2 % from its
+threshold, so it is the likely contributor to the pedestal spread that
+the model misses, but it was not taken into the model.
