@@ -15,8 +15,11 @@
 .meas tran level_vod_mv find par('1e3 * (v(outp) - v(outn))') at={t1 + 26.7u}
 
 * power over the frame, every supply and reference
-.meas tran power_mw avg par('-1e3 * (v(vdd) * i(VDD) + v(vdig) * i(VDIG) + v(vy_s) * i(VYS) + v(vrst_s) * i(VRSTS) + v(vlog_s) * i(VLOGS))')
+.meas tran power_mw avg par('-1e3 * (v(vdd) * i(VDD) + v(vdig) * i(VDIG) + v(vy_s) * i(VYS) + v(vrstf_s) * i(VRSTF) + v(vlog_s) * i(VLOGS))')
 + from={t1} to={t1 + frame}
+
+* current of the VRST reference, bench IRST included
+.meas tran vrstref_ua avg par('-1e6 * i(VRSTF)') from={t1} to={t1 + frame}
 
 * delta-reset output, inside the output window
 .meas tran dro_ua   avg par('1e6 * i(VDRO)') from={t1 + 27.15u} to={t1 + 27.58u}

@@ -9,6 +9,7 @@
 .include ../cells/integrator.spice
 .include ../cells/comparator.spice
 .include ../cells/lvshift.spice
+.include ../cells/rstslew.spice
 .include ../cells/dnshift.spice
 
 * ---------------------------------------------------------------- plan

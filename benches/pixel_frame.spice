@@ -2,6 +2,7 @@
 * pixel_frame.spice  Supplies and phase drive of the pixel testbenches
 *----------------------------------------------------------------------
 .include ../cells/lvshift.spice
+.include ../cells/rstslew.spice
 .include references.spice
 
 * ---------------------------------------------------------------- frame
@@ -28,8 +29,10 @@ VQSELB q_selb 0 pwl(0 0 50n 0 250n {vdig}
 RQRSTG q_rstg p_rstg 1k
 RQSELB q_selb p_selb 1k
 
-* The reset gate swings between 0 and VLOG, so its shifter runs from VLOG.
-XLRSTG vdig vlog 0 p_rstg rstg lvshift
+* The reset gate swings between 0 and VLOG, so its shifter runs from VLOG,
+* and its release is slowed as in the column.
+XLRSTG vdig vlog 0 p_rstg rstg_d lvshift
+XSRSTG vlog 0 rstg_d rstg rstslew
 XLSELB vdig vdd  0 p_selb selb lvshift
 CWRSTG rstg 0 50f
 CWSELB selb 0 50f

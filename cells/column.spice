@@ -17,8 +17,10 @@ XCMP   VDD VSS OUTP OUTN LATCH FLAGH comparator
 XDSH   VDIG VSS FLAGH FLAG dnshift
 
 * phase level shifters
-* The reset gate swings between 0 and VLOG, so its shifter runs from VLOG.
-XLRSTG VDIG VLOG VSS P_RSTG  RSTG   lvshift
+* The reset gate swings between 0 and VLOG, so its shifter runs from VLOG,
+* and its release is slowed.
+XLRSTG VDIG VLOG VSS P_RSTG  RSTG_D lvshift
+XSRSTG VLOG VSS  RSTG_D RSTG rstslew
 XLSELB VDIG VDD  VSS P_SELB  SELB   lvshift
 XLTSEL VDIG VDD  VSS P_TSELB TSELB  lvshift
 XLSSMP VDIG VDD  VSS P_S_SMP S_SMP  lvshift

@@ -8,7 +8,7 @@
 XD1  PD   VDD   dpantenna     w=5.9u l=5.9u
 
 * PD trim, top plate on PD, about 10 fF for a knee near 1 nA
-XC1  PD   VDD   cap_cmim      w=2.5u l=2.5u
+XC1  PD   VDD   cap_cmim      w=1.6u l=1.6u
 
 * reset, hard at RSTG = 0 and logarithmic at RSTG = VLOG
 * M1 sits in its own n-well tied to PD. Free of body effect, it holds PD
@@ -16,8 +16,8 @@ XC1  PD   VDD   cap_cmim      w=2.5u l=2.5u
 * the width that a VDD well needs, and its release charge shrinks with it.
 * The kit has no model of the well's junction to the substrate, which
 * only adds to the PD capacitance and is left out.
-XM1  PD   RSTG  VRST  PD   sg13_hv_pmos  w=1u   l=0.4u ng=1
-+    as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XM1  PD   RSTG  VRST  PD   sg13_hv_pmos  w=2u    l=0.4u ng=1
++    as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 
 * readout in triode, 10 uA at |VGS| = 1.7 V with 0.25 V across
 XM2  MID  PD    VDD   VDD  sg13_hv_pmos  w=1.1u l=1u   ng=1

@@ -14,8 +14,11 @@ CONFIG = "crossings/crossings.toml"
 # block, bench, sweep
 RUNS = [
     ("pixel",       "pixel_pedestal",     None),
+    ("pixel",       "pixel_log",          None),
     ("pixel",       "pixel_transfer",     None),
     ("vlogref",     "vlogref",            None),
+    ("vrstref",     "vrstref_loop",       "iph=10p,500n"),
+    ("vrstref",     "vrstref_settle",     "iph=10p,500n"),
     ("testmirror",  "testmirror_gain",    None),
     ("cci",         "cci_bus",            None),
     ("cci",         "cci_startup",        "ibus=0,1u"),
@@ -24,7 +27,7 @@ RUNS = [
     ("integrator",  "integrator_startup", None),
     ("integrator",  "integrator_windows", None),
     ("comparator",  "comparator_offset",  None),
-    ("column",      "column_flag",        "iph=10p,500n"),
+    ("column",      "column_flag",        "iph=30p,300p,2n,50n,200n,500n"),
 ]
 
 
@@ -110,7 +113,7 @@ row verdict that signoff printed is kept here, misses included. The rows are
 judged against the specification's limits. ``signoff sim`` judges every row
 of a bench on every run it made, also at light levels and corners that the
 row does not name, so a verdict below may concern a run outside its row
-(full_scale at 10 pA, the crossing rows away from their levels, the power
+(full_scale at 30 pA, the crossing rows away from their levels, the power
 rows away from tt). The design notes discuss the misses that apply.
 
 The following table gives the crossings.

@@ -71,8 +71,13 @@ def test_check_frame_reads_frame_one(tmp_path):
 
 def test_power_sums_every_supply(tmp_path):
     figures, _ = run(tmp_path)
-    expected = 3.3 * 100e-6 + 1.2 * 10e-6 + 3.05 * 5e-6 + 1.6 * 1e-6 + 1.6 * 2e-6
+    expected = 3.3 * 100e-6 + 1.2 * 10e-6 + 3.05 * 5e-6 + 3.3 * 4.5e-6 + 1.6 * 2e-6
     assert figures["power_mw"] == pytest.approx(expected * 1e3, rel=1e-3)
+
+
+def test_reference_current_sign_and_scale(tmp_path):
+    figures, _ = run(tmp_path)
+    assert figures["vrstref_ua"] == pytest.approx(4.5, rel=1e-3)
 
 
 def test_output_current_sign_and_scale(tmp_path):

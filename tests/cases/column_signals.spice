@@ -22,8 +22,8 @@ VDIG  vdig   0 1.2
 ILDG  vdig   0 10u
 VYS   vy_s   0 3.05
 ILDY  vy_s   0 5u
-VRSTS vrst_s 0 1.6
-ILDR  vrst_s 0 1u
+VRSTF vrstf_s 0 3.3
+ILDR  vrstf_s 0 4.5u
 VLOGS vlog_s 0 1.6
 ILDL  vlog_s 0 2u
 
