@@ -14,9 +14,9 @@ XR2  PD   PD   VDD  VDD  sg13_hv_pmos  w=1.1u l=1u   ng=1
 +    as=0.374p ad=0.374p ps=2.88u  pd=2.88u
 
 * reset copies, body tied to their source as in the pixel
-XR1A VLOG VLOG PD   PD   sg13_hv_pmos  w=2u    l=0.4u ng=1
+XR1A VLOG VLOG PD   PD   sg13_hv_pmos  w=2u   l=0.4u ng=1
 +    as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XR1B VLOG VLOG PD   PD   sg13_hv_pmos  w=2u    l=0.4u ng=1
+XR1B VLOG VLOG PD   PD   sg13_hv_pmos  w=2u   l=0.4u ng=1
 +    as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 
 * reservoir for the RSTG driver

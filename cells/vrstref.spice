@@ -2,11 +2,10 @@
 * vrstref.spice  VRST from a replica of the pixel readout
 *----------------------------------------------------------------------
 
-* The replica is ten copies of M2 in series above ten copies of M3, so it
-* carries a tenth of the pixel's reset current at the same gate and drain
-* voltages with the same short-channel behaviour as the pixel devices. The
-* loop holds its drain at VY while IRST flows, and VRST then sits where
-* M2 gives ten times IRST, whatever the corner.
+* Ten copies of M2 in series carry a tenth of the pixel's reset current
+* at the same gate and drain voltages, with the short-channel behaviour of
+* the pixel device. The loop holds the replica drain at VY while IRST
+* flows, so VRST sits where M2 gives ten times IRST at every corner.
 *
 * VRST is the driven end of the line and SENSE its far end, at the pixels.
 * The replica gates hang on SENSE, so the line's own drop is inside the loop.

@@ -53,7 +53,8 @@ The following table gives the pins of the column top (cells/column.spice).
        side and the down-shifter
    * - VRST
      - reference
-     - Reset level of the photodiode, VDD - 1.7 V
+     - Reset level of the photodiode, from the vrstref replica of the
+       readout transistor fed with IRST (VDD - 1.53 V to VDD - 2.03 V)
    * - VLOG
      - reference
      - Gate level of the reset transistor in integration, from the vlogref
@@ -101,10 +102,10 @@ VDD.
    * - Name
      - Value
      - Sets
-   * - VRST
-     - VDD - 1.7 V
-     - Hard reset of PD, with M1 overdrive of at least 0.25 V at ss, -20 C,
-       3.0 V
+   * - IRST
+     - 1 uA into vrstref
+     - VRST, so that the reset current of M2 is about ten times IRST at
+       every corner
    * - ILOG
      - 1 uA into vlogref
      - VLOG, so that a 500 nA pixel settles with about 1 uA of readout

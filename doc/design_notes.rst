@@ -444,7 +444,8 @@ every such change only moves the miss from one end to the other. A fourth
 run forced VRST to VDD - 1.95 V and VDD - 1.45 V at the two crossings, as a
 tracking VRST would. I_DR at 500 nA was then 8.71 and 8.66 uA, but the
 photodiode ended the reset 10.8 mV from VRST (the row allows 10 mV) and
-pixel_transfer put the knee at 1.57 and 0.60 nA.
+pixel_transfer put the knee at 1.57 and 0.60 nA. Section 8 builds the
+replica and the changes that it needed.
 
 6.2 Slope error with fast capacitors
 ------------------------------------
@@ -556,3 +557,62 @@ mismatch of devices that the model does not hold. Which devices they are
 was not simulated. The calibration removes the offset through the
 zero reading whatever its size, so the linearity figure does not depend on
 it.
+
+8. Reset level from a readout replica
+====================================
+
+VRST comes from vrstref. Ten copies of the readout transistor M2 in series,
+above a select copy of a tenth of M3's width, carry IRST (1 uA) from VDD.
+A weak-inversion NMOS pair compares the replica drain with VY, and an NMOS
+follower with a 2 uA sink drives the line. The replica gates sense the far
+end of the line. The reference draws about 4.5 uA with IRST. The notes
+below come from single ``signoff sim`` runs while designing (schematic).
+
+8.1 Reset current over the corners
+----------------------------------
+With the replica, I_R of a pixel reads 10.31 uA at ss, 3.0 V, 85 C and
+10.83 uA at ff, 3.6 V, -20 C (pixel_log), against 8.06 and 13.0 uA at the
+fixed VDD - 1.7 V. VDD - VRST is then 2.03 V and 1.53 V there. I_DR at
+500 nA is 9.21 and 9.78 uA.
+
+8.2 Reset transistor at the low VRST
+------------------------------------
+At ss, 3.0 V, 85 C VRST is 0.97 V, and the 1/0.4 um M1 left PD 13.2 mV
+above it at 500 nA (pixel_log). A wider M1 raises the release pedestal,
+which is largest at ff, 3.6 V, -20 C, where VRST is highest: 1.3 um gave
+10.2 mV and 0.48 uA, 1.5 um 8.8 mV and 0.54 uA. The release edge of RSTG
+is now slowed by a long transmission gate (rstslew) after the RSTG
+shifter, so M1 returns its channel charge to the VRST line. With a
+2/0.4 um M1 the reset error is 6.7 mV there and the pedestal at most
+0.23 uA over the three corners and five crossings (pixel_pedestal). The
+copies of M1 in vlogref follow its size.
+
+8.3 Knee at ss, 3.0 V, 85 C
+---------------------------
+The low VRST lengthens the linear swing at the slow, hot crossing, and the
+knee rose to 1.96 nA there, with 0.84 nA at ff, 3.6 V, -20 C. The PD trim
+is now 1.6 x 1.6 um (about 4 fF), and the knee reads 0.69 to 1.52 nA over
+the corners and crossings (pixel_transfer with one shared VRST line).
+
+8.4 Fifteen pixels on one line
+------------------------------
+With one reference for the fifteen pixels of pixel_transfer, their
+release charges lifted the line while M1 was still on, and every linear
+output rose by about 0.2 uA at ff_hot (0.61 uA at 10 pA against a
+0.27 uA pedestal in pixel_pedestal). Each pixel of pixel_transfer and
+pixel_log now has its own reference, as every column has.
+
+8.5 Loop poles
+--------------
+A select replica of ten M3 copies in series put about 70 fF of channel
+on the replica drain. With the reservoir and compensation capacitors
+halved for a faster start-up, the phase margin fell to 46 to 53 deg
+(vrstref_loop). The single narrow copy brought it to 58 to 63 deg, and
+the start-up after the supply ramp to 0.43 to 0.81 us at the crossings.
+
+8.6 Recovery figure of vlogref
+------------------------------
+With the slowed release VLOG recovers within about 0.05 mV, and signoff
+took the figure for a missing unit prefix. The vlogref bench now lists
+recovery_mv as printed.
+
