@@ -661,10 +661,6 @@ holds each with its reason.
    * - Integrator inputs from VCMI inside the windows
      - 30.8 to 43.9 mV against 20 mV (own row)
      - out of reach after three attempts with a single-stage pair
-   * - I_DR at 500 nA at ss, 3.0 V, 85 C (crossing)
-     - 6.96 uA against 8 to 12 uA
-     - unmet after four recorded attempts, needs a VRST that tracks the
-       readout transistor
    * - Slope comparison error, ss devices with bcs capacitors, 3.0 V,
        -20 C (crossing)
      - 15.1 mV against 10 mV
