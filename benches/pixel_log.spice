@@ -56,6 +56,9 @@ XLOAD3  z3 z3 vdd vdd sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
 * ---------------------------------------------------------------- measures
 .save v(pd1) v(pd2) v(pd3) v(vrst1) v(vrst2) v(vrst3) i(VBUS1) i(VBUS2) i(VBUS3)
+* KLU, because the default solver's pivot order took 68 ms a factorisation
+* with a reference a pixel at ss_cold, 1032 CPU-s for pixel_transfer
+.options klu
 .tran 5n {tend}
 
 * PD against VRST at the end of the reset slot

@@ -228,6 +228,9 @@ XLOAD15 z15 z15 vdd vdd sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.7u pd=16.
 * ---------------------------------------------------------------- measures
 .save v(vrst15) v(pd1) v(pd2) v(pd3) v(pd4) v(pd5) v(pd6) v(pd7) v(pd8) v(pd9) v(pd10) v(pd11) v(pd12) v(pd13) v(pd14) v(pd15)
 .save i(VBUS1) i(VBUS2) i(VBUS3) i(VBUS4) i(VBUS5) i(VBUS6) i(VBUS7) i(VBUS8) i(VBUS9) i(VBUS10) i(VBUS11) i(VBUS12) i(VBUS13) i(VBUS14) i(VBUS15)
+* KLU, because the default solver's pivot order took 68 ms a factorisation
+* with a reference a pixel at ss_cold, 1032 CPU-s for pixel_transfer
+.options klu
 .tran 5n {tend}
 
 * delta-reset output, I_R at the end of the reset slot less I_S at the
