@@ -145,6 +145,7 @@ XL15 pi_tl   I_TL   phase_line
 * Reset released at 1.5 us, samples with the select on 2.5 to 4.6 and 5.5
 * to 7.6 us, reset again from 7.7 us and read 8.0 to 10.2 us. Z goes into
 * a PMOS diode of the memory's coarse size, as in the pixel benches.
+* The release goes through rstslew, as in the column.
 XPIX  VDD pd rstg vrst selb bus pixel
 VBUS  bus xp 0
 CBUSP xp 0 2p
@@ -161,7 +162,8 @@ VQSELB q_selb 0 pwl(0 {vdig}
 + {8.0u} {vdig} {8.0u + tr} 0 {10.2u} 0 {10.2u + tr} {vdig})
 RQRSTG q_rstg p_rstg 1k
 RQSELB q_selb p_selb 1k
-XLRSTG vdig vlog 0 p_rstg rstg lvshift
+XLRSTG vdig vlog 0 p_rstg rstg_d lvshift
+XSRSTG vlog 0 rstg_d rstg rstslew
 XLSELB vdig VDD  0 p_selb selb lvshift
 CWRSTG rstg 0 50f
 CWSELB selb 0 50f

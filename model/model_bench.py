@@ -252,14 +252,18 @@ def fit_hold(folder, figures, memory):
 
 
 # ---------------------------------------------------------------- noise
-def noise_estimate(folder, pixel_fit, figures, memory, celsius):
-    """Rms noise of I_DR by source (estimates from .noise), A, and M1's on-resistance."""
-    kelvin = celsius + 273.15
+def reset_point(folder):
+    """(log of the PD noise deck, M1's on-resistance in Ohm) in the hard reset."""
     log, _, points, devices = noise.run(HERE / "noise_pixel.spice", folder, "noise_pixel")
     m1 = [name for name, (_, nodes) in devices.items() if nodes[1] == "rstg" and "pd" in (nodes[0], nodes[2])]
     if len(m1) != 1:
         raise ModelError("the pixel noise deck has no single reset transistor on PD")
-    r_reset = 1 / points[m1[0]]["gds"]
+    return log, 1 / points[m1[0]]["gds"]
+
+
+def noise_estimate(folder, pixel_fit, figures, memory, celsius, log):
+    """Rms noise of I_DR by source (estimates from .noise), A, with log the PD noise deck's."""
+    kelvin = celsius + 273.15
     spectrum_log = spice_run.figures(log, ["onoise_total"])
     # The photodiode model puts its junction behind series resistance, so
     # the full-band integral at PD sees only the capacitance wired to it
@@ -302,12 +306,15 @@ def noise_estimate(folder, pixel_fit, figures, memory, celsius):
                "integrator_window": window_volts / gain, "integrator_reset": reset_volts / gain}
     details = {"pd_capacitance": c_pd, "pd_full_band_volts": spectrum_log["onoise_total"], "pd_volts": pd_volts,
                "fine_gm_s": gm_s, "fine_gm_d": gm_d, "gate_volts_s": gate_s, "gate_volts_d": gate_d}
-    return sources, r_reset, details
+    return sources, details
 
 
 # ---------------------------------------------------------------- model
-def build(folder):
-    """(column, report) of the model at the corner of this run."""
+def build_transfer(folder):
+    """(column, parts) of the model at the corner of this run, without its noise and spreads.
+
+    Only the decks that the photocurrent and test transfers need are run.
+    """
     header, netlist_path, _ = spice_run.environment()
     folder = Path(folder)
     vdd = spice_run.corner_value("vdd")
@@ -318,8 +325,7 @@ def build(folder):
     mirror, conveyor_dc = fit_path(folder)
     figures = run_memory(folder)
     memory = fit_memory(figures, conveyor_dc, vdd)
-    hold = fit_hold(folder, figures, memory)
-    noise_sources, r_reset, noise_details = noise_estimate(folder, pixel_fit, figures, memory, celsius)
+    reset_log, r_reset = reset_point(folder)
     levels = pixel_fit["levels"]
 
     # release step and the select's coupling, from the dark pixel of the transient
@@ -349,9 +355,23 @@ def build(folder):
     column = cm.Column(pixel, cm.Copy(mirror), cm.Copy(memory["conveyor"]), cm.Copy(memory["memory"]),
                        cm.Copy(memory["restore"]), cm.Integrator(memory["integrator"]),
                        memory["ibts"], memory["ibtl"], comparator_sigma)
-    spreads = mismatch_spreads(column, constants, netlist_path, pixel_fit, noise_sources, noise_details, hold, r_reset)
+    parts = dict(pixel_fit=pixel_fit, memory=memory, figures=figures, r_reset=r_reset, reset_log=reset_log,
+                 constants=constants, netlist=netlist_path, celsius=celsius)
+    return column, parts
+
+
+def build(folder):
+    """(column, report) of the model at the corner of this run."""
+    folder = Path(folder)
+    column, parts = build_transfer(folder)
+    pixel_fit, memory, figures = parts["pixel_fit"], parts["memory"], parts["figures"]
+    hold = fit_hold(folder, figures, memory)
+    noise_sources, noise_details = noise_estimate(folder, pixel_fit, figures, memory, parts["celsius"],
+                                                  parts["reset_log"])
+    spreads = mismatch_spreads(column, parts["constants"], parts["netlist"], pixel_fit, noise_sources,
+                               noise_details, hold, parts["r_reset"])
     report = dict(pixel_fit=pixel_fit, memory=memory, hold=hold, noise=noise_sources, noise_details=noise_details,
-                  r_reset=r_reset, figures=figures, spreads=spreads, constants=constants)
+                  r_reset=parts["r_reset"], figures=figures, spreads=spreads, constants=parts["constants"])
     return column, report
 
 

@@ -38,7 +38,7 @@ def main():
         iph = photocurrent()
         log = spice_run.run(COLUMN_DECK, folder, "column_flag")
         column_ua = spice_run.figures(log, ["dro_ua"])["dro_ua"]
-        column, _ = model_bench.build(folder)
+        column, _ = model_bench.build_transfer(folder)
         model_ua = float(column.delta_reset(np.array([iph]))[0]) * 1e6
         figure = agreement(model_ua, column_ua)
     except (*model_bench.FAILURES, ValueError) as error:

@@ -13,6 +13,8 @@ VDIG  vdig 0 {vdig}
 * ---------------------------------------------------------------- readout
 * PD is forced and the select is on. The bus goes into a conveyor whose Z
 * feeds a PMOS diode of the memory's coarse size, as in the pixel benches.
+* Every sweep starts at the VRST that vrstref gives at this corner, which
+* the control block reads from the operating point.
 XPR    vdd pdr rstgr vrst selbr busr pixel
 VPDR   pdr 0 {vrst}
 XLRR   vdig vlog 0 vdig rstgr lvshift
@@ -55,8 +57,8 @@ RYD    vy_s busd 100
 * ---------------------------------------------------------------- PD capacitance
 * Eight pixels with PD forced across the integration range, from VRST to
 * 0.8 V below VDD, and an AC volt on each. RSTG at VLOG, select off.
-* They have their own VRST feed, because M1 conducts at the top.
-.param cspan = {(vdd - 0.8 - vrst) / 7}
+* They have their own VRST feed, because M1 conducts at the top. The
+* control block sets the levels.
 RRSTC  vrst_s vrstc 100
 XPC0   vdd pdc0 rstgc vrstc selbc busc pixel
 XPC1   vdd pdc1 rstgc vrstc selbc busc pixel
@@ -66,14 +68,14 @@ XPC4   vdd pdc4 rstgc vrstc selbc busc pixel
 XPC5   vdd pdc5 rstgc vrstc selbc busc pixel
 XPC6   vdd pdc6 rstgc vrstc selbc busc pixel
 XPC7   vdd pdc7 rstgc vrstc selbc busc pixel
-VPC0   pdc0 0 dc {vrst}             ac 1
-VPC1   pdc1 0 dc {vrst + 1 * cspan} ac 1
-VPC2   pdc2 0 dc {vrst + 2 * cspan} ac 1
-VPC3   pdc3 0 dc {vrst + 3 * cspan} ac 1
-VPC4   pdc4 0 dc {vrst + 4 * cspan} ac 1
-VPC5   pdc5 0 dc {vrst + 5 * cspan} ac 1
-VPC6   pdc6 0 dc {vrst + 6 * cspan} ac 1
-VPC7   pdc7 0 dc {vrst + 7 * cspan} ac 1
+VPC0   pdc0 0 dc {vrst} ac 1
+VPC1   pdc1 0 dc {vrst} ac 1
+VPC2   pdc2 0 dc {vrst} ac 1
+VPC3   pdc3 0 dc {vrst} ac 1
+VPC4   pdc4 0 dc {vrst} ac 1
+VPC5   pdc5 0 dc {vrst} ac 1
+VPC6   pdc6 0 dc {vrst} ac 1
+VPC7   pdc7 0 dc {vrst} ac 1
 XLRC   vdig vlog 0 vdig rstgc lvshift
 XLSC   vdig vdd  0 vdig selbc lvshift
 CWRC   rstgc 0 50f
@@ -81,9 +83,8 @@ CWSC   selbc 0 50f
 RYC    vy_s busc 100
 
 * ---------------------------------------------------------------- analyses
-.csparam vrst_c  = {vrst}
-.csparam top_c   = {vdd - 0.35}
-.csparam cspan_c = {cspan}
+.csparam top_c = {vdd - 0.35}
+.csparam cap_top_c = {vdd - 0.8}
 
 .control
 set wr_singlescale
@@ -93,14 +94,36 @@ let vrst_v = v(vrst)
 let vlog_v = v(vlog)
 let vy_v   = v(vy)
 print vrst_v vlog_v vy_v
-dc VPDR $&vrst_c $&top_c 20m
+
+* levels kept as variables, because each analysis makes a new plot
+let cspan_v = (cap_top_c - vrst_v) / 7
+set vrst_level = "$&vrst_v"
+set cap_span = "$&cspan_v"
+let level1 = vrst_v + 1 * cspan_v
+let level2 = vrst_v + 2 * cspan_v
+let level3 = vrst_v + 3 * cspan_v
+let level4 = vrst_v + 4 * cspan_v
+let level5 = vrst_v + 5 * cspan_v
+let level6 = vrst_v + 6 * cspan_v
+let level7 = vrst_v + 7 * cspan_v
+alter VPC0 dc = vrst_v
+alter VPC1 dc = level1
+alter VPC2 dc = level2
+alter VPC3 dc = level3
+alter VPC4 dc = level4
+alter VPC5 dc = level5
+alter VPC6 dc = level6
+alter VPC7 dc = level7
+
+dc VPDR $vrst_level $&top_c 20m
 wrdata pixel_readout.txt v(pdr) i(VBUSR) v(xpr.mid) v(xr) i(VZR)
 dc VDEC 0 6 0.2
 wrdata pixel_log.txt v(decades) v(pdl) v(vlog)
-dc VPDD $&vrst_c $&top_c 100m
+dc VPDD $vrst_level $&top_c 100m
 wrdata pixel_dark.txt v(pdd) i(VPDD)
 ac lin 1 1meg 1meg
 wrdata pixel_cap.txt i(VPC0) i(VPC1) i(VPC2) i(VPC3) i(VPC4) i(VPC5) i(VPC6) i(VPC7)
-print vrst_c cspan_c
+echo vrst_c = $vrst_level
+echo cspan_c = $cap_span
 .endc
 .end
