@@ -415,12 +415,13 @@ area on a die of 178.5 by 178.5 um (flow/results.txt).
 
 The following table gives the calibrated test-mode linearity of the whole
 column on transistors beside the model's. The transistor figures come from
-one run of ``make linearity`` at commit 7af7061 (column_test at nine ITEST
+one run of ``make linearity`` at commit f4e956a (column_test at nine ITEST
 levels from 0 to 10 uA, calibrated at 0, 1 and 9 uA by model/calibrate.py,
 integrator reading, memory pair extracted and rest schematic), recorded in
 doc/linearity.rst. The model figures come from single runs of ``signoff sim
 signoff/biolinlog.toml model --corner C --samples 0`` on the commit that
-adds this table. The model bench prints the record and the ratio as
+updates this table, with memory D read 2.1 us after its write (design
+notes 7.10). The model bench prints the record and the ratio as
 linearity_record_pct and linearity_ratio.
 
 .. list-table::
@@ -431,17 +432,20 @@ linearity_record_pct and linearity_ratio.
      - Model (% FS)
      - Model over transistors
    * - tt
-     - 0.142 (5 uA)
-     - 0.109
-     - 0.77
+     - 0.147 (5 uA)
+     - 0.367
+     - 2.49
    * - ss_cold
-     - 0.083 (5 uA)
-     - 0.144
-     - 1.74
+     - 0.075 (3 uA)
+     - 0.334
+     - 4.47
    * - ff_hot
-     - 0.240 (5 uA)
-     - 0.081
-     - 0.34, below the two thirds aimed at
+     - 0.243 (5 uA)
+     - 0.411
+     - 1.69
+
+The model reaches two thirds of the transistor figure at every corner and
+overstates it at each.
 
 The following table gives the spreads under fixed-seed mismatch at tt,
 from the transistor samples and from the model's Pelgrom estimate.
@@ -454,10 +458,10 @@ from the transistor samples and from the model's Pelgrom estimate.
      - Model
    * - Column offset after delta-reset, 3 sigma about the mean
      - about 11 nA (column_test, 30 samples, extracted pair)
-     - 3.5 nA (fine switches of S and D)
+     - 3.4 nA (fine switches of S and D)
    * - Pedestal, sigma
      - 5.6 nA (pixel_pedestal, 30 samples, schematic)
-     - 2.8 nA (reset and readout transistors)
+     - 2.3 nA (reset and readout transistors)
    * - Uncalibrated gain of the conveyor's Z copy, 0 to 10 uA
      - mean -0.11 %, sigma 1.80 %, mean less and plus 3 sigma -5.49 to
        +5.28 % (cci_gain, 30 samples, schematic)

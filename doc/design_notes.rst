@@ -692,6 +692,22 @@ memory D twice (Level and Output windows) and holds it 2.4 us, and its S
 is read into INB between its write and its restore, which the memory
 transient does not do; these are the candidates that remain.
 
+A second attempt moved the read of memory D in the memory transient from
+0.4 us to 2.1 us after the end of its fine phase, close to the 2.4 us hold
+of the whole column, and swapped the integrator's two windows so that the
+threshold window on INB comes first. It is the only change in the deck
+(D is still read once, and S is not read into INB). The model bench
+(single runs, ``signoff sim signoff/biolinlog.toml model --corner C
+--samples 0``, on the tree of section 7.12, memory pair extracted and rest
+schematic) then reads 0.367 % FS at tt, 0.334 % FS at ss_cold and 0.411 %
+FS at ff_hot, against the record of f4e956a (0.147, 0.075 and 0.243 %
+FS), so 2.5, 4.5 and 1.7 times the record. Every corner now reaches two
+thirds of the record, and the linearity row (at most 1 % FS) stays met.
+The same bench with the read 0.4 us after the fine phase read 0.105 % FS
+at tt and 0.082 % FS at ff_hot. The model now overstates the record at tt
+and ss_cold, so the hold alone does not account for the column's figure.
+The double read of D and the read of S into INB were not modelled.
+
 7.11 Column offset read as charge and as current
 ------------------------------------------------
 The model's test-frame offset is -15.3 nA at tt, while column_test reads
@@ -714,6 +730,34 @@ which the model's Pelgrom terms do not hold. For the 12/0.4 um reset
 transistor that is 0.75 % of its channel charge against 0.2 % from its
 threshold, so it is the likely contributor to the pedestal spread that
 the model misses, but it was not taken into the model.
+
+7.12 Reset level and release in the model's decks
+-------------------------------------------------
+With VRST from vrstref and the release through rstslew in the column, the
+memory transient of the model, which drove RSTG straight from its level
+shifter, stopped at tt with "timestep too small" at the photodiode of its
+pixel (d.xpix.xd1.d1, 0.45 us, run of the model bench on f4e956a, memory
+pair extracted and rest schematic). The deck now releases RSTG through
+rstslew as the column does, and runs to its end.
+
+pixel_dc started its readout and dark sweeps and its capacitance levels at
+the nominal VDD - 1.7 V, while vrstref gives 1.578 V at tt and 1.282 V at
+ss_cold. The deck now reads VRST from its operating point and starts every
+sweep there. The eight pixels of the capacitance analysis shared one VRST
+feed through 100 Ohm, and the top pixels' M1, on at VDD - 0.8 V, raised
+that feed above the lower PD levels. At ss_cold this read 302 fF at VRST
+(the corrected deck reads 31 fF), and the model bench gave 88.4 dB of dynamic
+range (the row asks 90 dB) and 101 % square-law error. The same deck
+before the change read 288 fF there, so the fault was older. The feed is
+now forced to the VRST of vrstref, and the model bench reads 107.4 dB and
+5.3 % at ss_cold.
+
+model_check now builds only the transfer (pixel, path, memory transient
+and the reset transistor's operating point) and leaves out the hold,
+noise and mismatch decks, which took about 35 CPU-s of the model bench's
+95 to 102 CPU-s at tt. Its runs at tt took 142 and 137 CPU-s at 100 pA
+and 5 nA, of which the whole column took 82 and 80 s of ngspice analysis
+and the memory transient 51 and 49 s.
 
 8. Reset level from a readout replica
 ====================================

@@ -81,9 +81,12 @@ XINT VDD 0 INA INB OUTP OUTN VCMI IBOTA IBTS IBTL
 * from its start:
 *   S write       0.1 to 2.3  (coarse to 1.1, fine 1.2 to 2.2)
 *   restore       2.7 to 4.9  (S back into Z, D coarse to 3.7, fine 3.8 to 4.8)
-*   D into INA    5.2 to 5.7  (integrator free 5.1 to 5.8), in the next cycle
-*   threshold     1.3 to 1.8  (INB free 1.2 to 1.9, IBTS in cycle 0, IBTL in cycle 1,
+*   D into INA    6.9 to 7.4  (integrator free 6.8 to 7.5), in the next cycle
+*   threshold     0.2 to 0.7  (INB free 0.1 to 0.8, IBTS in cycle 0, IBTL in cycle 1,
 *                             nothing in cycle 2)
+* D is read 2.1 us after its fine phase, close to the 2.4 us that the
+* column holds it before its output window, because the hold moves the
+* memory's bow.
 * A park opens one period before a use and closes one period after it.
 * Every pattern holds one value at 1 us and 6 us, the ends of the part
 * that repeats.
@@ -104,18 +107,19 @@ vd_co   pd_co   0 pwl(0 {vhi} {0.9u-th} {vhi} {0.9u+th} 0
 vd_fi   pd_fi   0 pwl(0 0
 + 1u 0 {4.8u-th} 0 {4.8u+th} {vhi} {5.8u-th} {vhi} {5.8u+th} 0 6u 0) r=1u
 vd_out  pd_out  0 pwl(0 0
-+ 1u 0 {1.2u-th} 0 {1.2u+th} {vhi} {1.7u-th} {vhi} {1.7u+th} 0 6u 0) r=1u
-vd_park pd_park 0 pwl(0 0
-+ 1u 0 {1.8u-th} 0 {1.8u+th} {vhi} {3.6u-th} {vhi} {3.6u+th} 0 6u 0) r=1u
++ 1u 0 {2.9u-th} 0 {2.9u+th} {vhi} {3.4u-th} {vhi} {3.4u+th} 0 6u 0) r=1u
+vd_park pd_park 0 pwl(0 0 0.95u 0
++ 1u {vhi} {2.8u-th} {vhi} {2.8u+th} 0 {3.5u-th} 0 {3.5u+th} {vhi} {3.6u-th} {vhi} {3.6u+th} 0
++ 5.95u 0 6u {vhi}) r=1u
 vi_rst  pi_rst  0 pwl(0 {vhi}
 + 1u {vhi} {1.1u-th} {vhi} {1.1u+th} 0 {1.8u-th} 0 {1.8u+th} {vhi}
-+ {2.2u-th} {vhi} {2.2u+th} 0 {2.9u-th} 0 {2.9u+th} {vhi} 6u {vhi}) r=1u
++ {2.8u-th} {vhi} {2.8u+th} 0 {3.5u-th} 0 {3.5u+th} {vhi} 6u {vhi}) r=1u
 vi_ha   pi_ha   0 pwl(0 {vhi}
-+ 1u {vhi} {1.1u-th} {vhi} {1.1u+th} 0 {1.8u-th} 0 {1.8u+th} {vhi} 6u {vhi}) r=1u
++ 1u {vhi} {2.8u-th} {vhi} {2.8u+th} 0 {3.5u-th} 0 {3.5u+th} {vhi} 6u {vhi}) r=1u
 vi_hb   pi_hb   0 pwl(0 {vhi}
-+ 1u {vhi} {2.2u-th} {vhi} {2.2u+th} 0 {2.9u-th} 0 {2.9u+th} {vhi} 6u {vhi}) r=1u
-vi_ts   pi_ts   0 pwl(0 0 {2.3u-th} 0 {2.3u+th} {vhi} {2.8u-th} {vhi} {2.8u+th} 0)
-vi_tl   pi_tl   0 pwl(0 0 {7.3u-th} 0 {7.3u+th} {vhi} {7.8u-th} {vhi} {7.8u+th} 0)
++ 1u {vhi} {1.1u-th} {vhi} {1.1u+th} 0 {1.8u-th} 0 {1.8u+th} {vhi} 6u {vhi}) r=1u
+vi_ts   pi_ts   0 pwl(0 0 {1.2u-th} 0 {1.2u+th} {vhi} {1.7u-th} {vhi} {1.7u+th} 0)
+vi_tl   pi_tl   0 pwl(0 0 {6.2u-th} 0 {6.2u+th} {vhi} {6.7u-th} {vhi} {6.7u+th} 0)
 
 * level-shifter source impedance and phase-line wire load
 .subckt phase_line SRC LINE
@@ -174,7 +178,7 @@ CWSELB selb 0 50f
 .nodeset v(X)={vdd-0.25} v(Z)={vdd-1.2} v(VCMI)=0.85 v(INA)=0.85 v(INB)=0.85
 .save i(vins) i(vind) i(vouts) i(voutd) i(VBUS) v(X) v(INA) v(INB) v(VCMI) v(OUTP) v(OUTN) v(pd)
 .save v(xmem.n_s) v(xmem.n_d) v(xmem.gp_s) v(xmem.gn_s) v(xmem.gp_d) v(xmem.gn_d)
-.tran 20n 36.9u
+.tran 20n 38.6u
 
 *----------------------------------------------------------------------
 * Figures of each cycle

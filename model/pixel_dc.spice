@@ -57,9 +57,10 @@ RYD    vy_s busd 100
 * ---------------------------------------------------------------- PD capacitance
 * Eight pixels with PD forced across the integration range, from VRST to
 * 0.8 V below VDD, and an AC volt on each. RSTG at VLOG, select off.
-* They have their own VRST feed, because M1 conducts at the top. The
-* control block sets the levels.
-RRSTC  vrst_s vrstc 100
+* The control block sets the levels. Their VRST is forced to the level of
+* vrstref, because M1 conducts at the top and through a shared feed would
+* raise VRST above the lower PD levels, whose M1 then conducts as well.
+VRSTC  vrstc 0 dc {vrst}
 XPC0   vdd pdc0 rstgc vrstc selbc busc pixel
 XPC1   vdd pdc1 rstgc vrstc selbc busc pixel
 XPC2   vdd pdc2 rstgc vrstc selbc busc pixel
@@ -106,6 +107,7 @@ let level4 = vrst_v + 4 * cspan_v
 let level5 = vrst_v + 5 * cspan_v
 let level6 = vrst_v + 6 * cspan_v
 let level7 = vrst_v + 7 * cspan_v
+alter VRSTC dc = vrst_v
 alter VPC0 dc = vrst_v
 alter VPC1 dc = level1
 alter VPC2 dc = level2
