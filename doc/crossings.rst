@@ -2,13 +2,13 @@ Corner crossings
 ================
 
 This file is written by ``make crossings`` (scripts/crossings.py) and is
-not edited by hand. It was made at commit 5b06cf7 with uncommitted changes on 2026-12-23. Each block's shortest
+not edited by hand. It was made at commit 93e84bc on 2026-12-23. Each block's shortest
 bench was run once at each crossing below, outside CI, and every figure and
 row verdict that signoff printed is kept here, misses included. The rows are
 judged against the specification's limits. ``signoff sim`` judges every row
 of a bench on every run it made, also at light levels and corners that the
 row does not name, so a verdict below may concern a run outside its row
-(full_scale at 10 pA, the crossing rows away from their levels, the power
+(full_scale at 30 pA, the crossing rows away from their levels, the power
 rows away from tt). The design notes discuss the misses that apply.
 
 The following table gives the crossings.
@@ -34,80 +34,163 @@ pixel, pixel_pedestal
 
 Run: ``signoff sim crossings/crossings.toml pixel_pedestal --corner ss_hot_3v0,ff_cold_3v6,ff_hot_3v0,ss_cold_bcs,ff_hot_wcs --samples 0 -j 5 --out build/crossings/pixel_pedestal``
 
-Netlists, as signoff names them: Schematic of vlogref, lvshift, pixel, cci. Any cell not
+Netlists, as signoff names them: Schematic of vlogref, vrstref, lvshift, rstslew, pixel and 1 more. Any cell not
 named there is extracted.
 
 Figures:
 
 ::
 
-   ss_hot_3v0: pd_held=1.3, pd_free=1.3287, release_step_mv=28.738, is=7.906e-06, ir=8.034e-06, pedestal_ua=0.128
-   ff_cold_3v6: pd_held=1.9, pd_free=1.9443, release_step_mv=44.319, is=1.2696e-05, ir=1.3076e-05, pedestal_ua=0.3806
-   ff_hot_3v0: pd_held=1.3, pd_free=1.3385, release_step_mv=38.465, is=9.7817e-06, ir=9.9971e-06, pedestal_ua=0.21541
-   ss_cold_bcs: pd_held=1.3, pd_free=1.3245, release_step_mv=24.507, is=1.0084e-05, ir=1.0211e-05, pedestal_ua=0.1271
-   ff_hot_wcs: pd_held=1.9, pd_free=1.9467, release_step_mv=46.727, is=9.7844e-06, ir=1.0083e-05, pedestal_ua=0.29868
+   ss_hot_3v0: pd_held=0.97495, pd_free=1.0278, release_step_mv=52.871, is=1.0024e-05, ir=1.0233e-05, pedestal_ua=0.20961
+   ff_cold_3v6: pd_held=2.0735, pd_free=2.1068, release_step_mv=33.318, is=1.0539e-05, ir=1.0736e-05, pedestal_ua=0.1974
+   ff_hot_3v0: pd_held=1.254, pd_free=1.3022, release_step_mv=48.264, is=1.0114e-05, ir=1.0354e-05, pedestal_ua=0.24078
+   ss_cold_bcs: pd_held=1.2817, pd_free=1.313, release_step_mv=31.35, is=1.0226e-05, ir=1.0367e-05, pedestal_ua=0.14064
+   ff_hot_wcs: pd_held=1.8342, pd_free=1.8854, release_step_mv=51.183, is=1.0349e-05, ir=1.0617e-05, pedestal_ua=0.26847
 
 Rows:
 
 ::
 
-   pedestal, met on the schematic: 0.380599 uA (at most 0.5) at ff_cold_3v6; 5 values from 0.1271 to 0.3806
+   pedestal, met on the schematic: 0.268474 uA (at most 0.5) at ff_hot_wcs; 5 values from 0.14064 to 0.26847
+
+pixel, pixel_log
+----------------
+
+Run: ``signoff sim crossings/crossings.toml pixel_log --corner ss_hot_3v0,ff_cold_3v6,ff_hot_3v0,ss_cold_bcs,ff_hot_wcs --samples 0 -j 5 --out build/crossings/pixel_log``
+
+Netlists, as signoff names them: Schematic of vlogref, vrstref, lvshift, rstslew, pixel and 1 more. Any cell not
+named there is extracted.
+
+Figures:
+
+::
+
+   ss_hot_3v0: error1=6.7311e-05, error2=0.00067174, error3=0.0066452, reset_error_mv=6.6452, is1=2.9853e-06, is2=1.9946e-06, is3=1.0176e-06, ir1=1.0313e-05, ir2=1.0308e-05, ir3=1.0256e-05, idr_5n_ua=7.3279, idr_50n_ua=8.3137, idr_500n_ua=9.238, log_step_ua=0.92433
+   ff_cold_3v6: error1=1.2242e-05, error2=0.00012231, error3=0.0012228, reset_error_mv=1.2228, is1=2.99e-06, is2=2.0043e-06, is3=1.0189e-06, ir1=1.0835e-05, ir2=1.0834e-05, ir3=1.0816e-05, idr_5n_ua=7.8454, idr_50n_ua=8.8294, idr_500n_ua=9.7973, log_step_ua=0.96794
+   ff_hot_3v0: error1=2.7857e-05, error2=0.00027828, error3=0.0027793, reset_error_mv=2.7793, is1=3.108e-06, is2=2.0443e-06, is3=1.026e-06, ir1=1.0445e-05, ir2=1.0442e-05, ir3=1.0417e-05, idr_5n_ua=7.337, idr_50n_ua=8.3982, idr_500n_ua=9.3913, log_step_ua=0.99306
+   ss_cold_bcs: error1=3.3408e-05, error2=0.00033372, error3=0.003332, reset_error_mv=3.332, is1=2.8757e-06, is2=1.949e-06, is3=9.9941e-07, ir1=1.0458e-05, ir2=1.0455e-05, ir3=1.0421e-05, idr_5n_ua=7.5826, idr_50n_ua=8.5058, idr_500n_ua=9.4212, log_step_ua=0.91533
+   ff_hot_wcs: error1=1.7113e-05, error2=0.00017096, error3=0.0017088, reset_error_mv=1.7088, is1=3.1274e-06, is2=2.0586e-06, is3=1.0356e-06, ir1=1.0713e-05, ir2=1.0711e-05, ir3=1.0695e-05, idr_5n_ua=7.5855, idr_50n_ua=8.6526, idr_500n_ua=9.6591, log_step_ua=1.0065
+
+Rows:
+
+::
+
+   log_step, met on the schematic: 0.915333 uA (at least 0.2) at ss_cold_bcs; 5 values from 0.91533 to 1.0065
 
 pixel, pixel_transfer
 ---------------------
 
 Run: ``signoff sim crossings/crossings.toml pixel_transfer --corner ss_hot_3v0,ff_cold_3v6,ff_hot_3v0,ss_cold_bcs,ff_hot_wcs --samples 0 -j 5 --out build/crossings/pixel_transfer``
 
-Netlists, as signoff names them: Schematic of vlogref, lvshift, pixel, cci. Any cell not
+Netlists, as signoff names them: Schematic of vlogref, vrstref, lvshift, rstslew, pixel and 1 more. Any cell not
 named there is extracted.
 
 Figures:
 
 ::
 
-   ss_hot_3v0: is1=7.8715e-06, ir1=8.0333e-06, idr_10p_ua=0.16177, is2=7.7894e-06, ir2=8.0333e-06, idr_30p_ua=0.24391, is3=7.4982e-06, ir3=8.0333e-06, idr_100p_ua=0.53506, is4=7.0726e-06, ir4=8.0333e-06, idr_200p_ua=0.96069, is5=6.636e-06, ir5=8.0332e-06, idr_300p_ua=1.3973, is6=6.1897e-06, ir6=8.0332e-06, idr_400p_ua=1.8435, is7=5.7371e-06, ir7=8.0332e-06, idr_500p_ua=2.2961, is8=4.8542e-06, ir8=8.0332e-06, idr_700p_ua=3.179, is9=4.0008e-06, ir9=8.0332e-06, idr_1n_ua=4.0324, is10=3.3739e-06, ir10=8.033e-06, idr_3n_ua=4.659 and 19 more
-   ff_cold_3v6: is1=1.2614e-05, ir1=1.3075e-05, idr_10p_ua=0.46158, is2=1.2466e-05, ir2=1.3075e-05, idr_30p_ua=0.60875, is3=1.1945e-05, ir3=1.3075e-05, idr_100p_ua=1.1299, is4=1.1184e-05, ir4=1.3075e-05, idr_200p_ua=1.891, is5=1.0403e-05, ir5=1.3075e-05, idr_300p_ua=2.6718, is6=9.6028e-06, ir6=1.3075e-05, idr_400p_ua=3.4724, is7=8.7828e-06, ir7=1.3075e-05, idr_500p_ua=4.2924, is8=7.0909e-06, ir8=1.3075e-05, idr_700p_ua=5.9843, is9=4.6553e-06, ir9=1.3075e-05, idr_1n_ua=8.4198, is10=3.5072e-06, ir10=1.3075e-05, idr_3n_ua=9.5678 and 19 more
-   ff_hot_3v0: is1=9.7325e-06, ir1=9.9962e-06, idr_10p_ua=0.2637, is2=9.634e-06, ir2=9.9962e-06, idr_30p_ua=0.36223, is3=9.2862e-06, ir3=9.9962e-06, idr_100p_ua=0.71003, is4=8.7814e-06, ir4=9.9962e-06, idr_200p_ua=1.2148, is5=8.2673e-06, ir5=9.9962e-06, idr_300p_ua=1.7289, is6=7.744e-06, ir6=9.9962e-06, idr_400p_ua=2.2522, is7=7.2122e-06, ir7=9.9962e-06, idr_500p_ua=2.784, is8=6.1311e-06, ir8=9.9962e-06, idr_700p_ua=3.8651, is9=4.6464e-06, ir9=9.9961e-06, idr_1n_ua=5.3498, is10=3.549e-06, ir10=9.996e-06, idr_3n_ua=6.447 and 19 more
-   ss_cold_bcs: is1=1.0028e-05, ir1=1.021e-05, idr_10p_ua=0.18143, is2=9.9015e-06, ir2=1.021e-05, idr_30p_ua=0.30823, is3=9.4494e-06, ir3=1.021e-05, idr_100p_ua=0.76031, is4=8.781e-06, ir4=1.021e-05, idr_200p_ua=1.4287, is5=8.0859e-06, ir5=1.021e-05, idr_300p_ua=2.1237, is6=7.3649e-06, ir6=1.021e-05, idr_400p_ua=2.8448, is7=6.6202e-06, ir7=1.021e-05, idr_500p_ua=3.5894, is8=5.1087e-06, ir8=1.021e-05, idr_700p_ua=5.1009, is9=3.8821e-06, ir9=1.021e-05, idr_1n_ua=6.3275, is10=3.3399e-06, ir10=1.0209e-05, idr_3n_ua=6.8694 and 19 more
-   ff_hot_wcs: is1=9.731e-06, ir1=1.0082e-05, idr_10p_ua=0.35122, is2=9.6354e-06, ir2=1.0082e-05, idr_30p_ua=0.44682, is3=9.2982e-06, ir3=1.0082e-05, idr_100p_ua=0.78397, is4=8.8096e-06, ir4=1.0082e-05, idr_200p_ua=1.2726, is5=8.3127e-06, ir5=1.0082e-05, idr_300p_ua=1.7695, is6=7.8078e-06, ir6=1.0082e-05, idr_400p_ua=2.2743, is7=7.2955e-06, ir7=1.0082e-05, idr_500p_ua=2.7867, is8=6.2549e-06, ir8=1.0082e-05, idr_700p_ua=3.8272, is9=4.7899e-06, ir9=1.0082e-05, idr_1n_ua=5.2922, is10=3.5707e-06, ir10=1.0082e-05, idr_3n_ua=6.5113 and 19 more
+   ss_hot_3v0: is1=1.0207e-05, ir1=1.0496e-05, idr_10p_ua=0.28845, is2=1.0128e-05, ir2=1.0496e-05, idr_30p_ua=0.36749, is3=9.8473e-06, ir3=1.0496e-05, idr_100p_ua=0.64853, is4=9.4337e-06, ir4=1.0496e-05, idr_200p_ua=1.0621, is5=9.0055e-06, ir5=1.0496e-05, idr_300p_ua=1.4903, is6=8.5622e-06, ir6=1.0496e-05, idr_400p_ua=1.9335, is7=8.1037e-06, ir7=1.0496e-05, idr_500p_ua=2.392, is8=7.14e-06, ir8=1.0496e-05, idr_700p_ua=3.3557, is9=5.5847e-06, ir9=1.0496e-05, idr_1n_ua=4.911, is10=3.2143e-06, ir10=1.0495e-05, idr_3n_ua=7.281 and 19 more
+   ff_cold_3v6: is1=1.0794e-05, ir1=1.1103e-05, idr_10p_ua=0.309, is2=1.0618e-05, ir2=1.1103e-05, idr_30p_ua=0.48502, is3=9.9936e-06, ir3=1.1103e-05, idr_100p_ua=1.1091, is4=9.0809e-06, ir4=1.1103e-05, idr_200p_ua=2.0217, is5=8.1444e-06, ir5=1.1103e-05, idr_300p_ua=2.9583, is6=7.1872e-06, ir6=1.1103e-05, idr_400p_ua=3.9154, is7=6.2188e-06, ir7=1.1103e-05, idr_500p_ua=4.8838, is8=4.4688e-06, ir8=1.1103e-05, idr_700p_ua=6.6338, is9=3.7685e-06, ir9=1.1103e-05, idr_1n_ua=7.3341, is10=3.222e-06, ir10=1.1102e-05, idr_3n_ua=7.8805 and 19 more
+   ff_hot_3v0: is1=1.0347e-05, ir1=1.0681e-05, idr_10p_ua=0.33441, is2=1.0239e-05, ir2=1.0681e-05, idr_30p_ua=0.44187, is3=9.8593e-06, ir3=1.0681e-05, idr_100p_ua=0.82175, is4=9.3064e-06, ir4=1.0681e-05, idr_200p_ua=1.3746, is5=8.7416e-06, ir5=1.0681e-05, idr_300p_ua=1.9394, is6=8.1648e-06, ir6=1.0681e-05, idr_400p_ua=2.5162, is7=7.5762e-06, ir7=1.0681e-05, idr_500p_ua=3.1048, is8=6.369e-06, ir8=1.0681e-05, idr_700p_ua=4.312, is9=4.6236e-06, ir9=1.0681e-05, idr_1n_ua=6.0574, is10=3.3578e-06, ir10=1.0681e-05, idr_3n_ua=7.3231 and 19 more
+   ss_cold_bcs: is1=1.0449e-05, ir1=1.0702e-05, idr_10p_ua=0.25387, is2=1.0311e-05, ir2=1.0702e-05, idr_30p_ua=0.39195, is3=9.817e-06, ir3=1.0702e-05, idr_100p_ua=0.88548, is4=9.0838e-06, ir4=1.0702e-05, idr_200p_ua=1.6187, is5=8.317e-06, ir5=1.0702e-05, idr_300p_ua=2.3854, is6=7.5172e-06, ir6=1.0702e-05, idr_400p_ua=3.1853, is7=6.6863e-06, ir7=1.0702e-05, idr_500p_ua=4.0161, is8=4.9783e-06, ir8=1.0702e-05, idr_700p_ua=5.7241, is9=3.6136e-06, ir9=1.0702e-05, idr_1n_ua=7.0888, is10=3.0908e-06, ir10=1.0702e-05, idr_3n_ua=7.6115 and 19 more
+   ff_hot_wcs: is1=1.06e-05, ir1=1.096e-05, idr_10p_ua=0.35981, is2=1.0494e-05, ir2=1.096e-05, idr_30p_ua=0.46614, is3=1.0118e-05, ir3=1.096e-05, idr_100p_ua=0.84178, is4=9.5721e-06, ir4=1.096e-05, idr_200p_ua=1.3878, is5=9.0149e-06, ir5=1.096e-05, idr_300p_ua=1.945, is6=8.4465e-06, ir6=1.096e-05, idr_400p_ua=2.5134, is7=7.8673e-06, ir7=1.096e-05, idr_500p_ua=3.0926, is8=6.679e-06, ir8=1.096e-05, idr_700p_ua=4.2809, is9=4.9068e-06, ir9=1.096e-05, idr_1n_ua=6.0531, is10=3.3791e-06, ir10=1.096e-05, idr_3n_ua=7.5807 and 19 more
 
 Rows:
 
 ::
 
-   knee, met on the schematic: 0.9094 nA (at least 0.5, at most 2) at ss_cold_bcs; 5 values from 0.9094 to 1.1663
+   knee, met on the schematic: 0.7736 nA (at least 0.5, at most 2) at ff_cold_3v6; 5 values from 0.7736 to 1.6285
 
 vlogref, vlogref
 ----------------
 
 Run: ``signoff sim crossings/crossings.toml vlogref --corner ss_hot_3v0,ff_cold_3v6,ff_hot_3v0,ss_cold_bcs,ff_hot_wcs --samples 0 -j 5 --out build/crossings/vlogref``
 
-Netlists, as signoff names them: Schematic of vlogref, lvshift, pixel, cci. Any cell not
+Netlists, as signoff names them: Schematic of vlogref, vrstref, lvshift, rstslew, pixel and 1 more. Any cell not
 named there is extracted.
 
 Figures:
 
 ::
 
-   ss_hot_3v0: vlog_v=1.4452, vlog_low=1.3668, vlog_late=1.4457, dip_mv=78.491, recovery_mv=0.49144, readout_ua=1.0009
-   ff_cold_3v6: vlog_v=2.1333, vlog_low=1.9795, vlog_late=2.1333, dip_mv=153.8, recovery_mv=0.008131, readout_ua=1.0326
-   ff_hot_3v0: vlog_v=1.7111, vlog_low=1.5927, vlog_late=1.7112, dip_mv=118.44, recovery_mv=0.079213, readout_ua=1.0263
-   ss_cold_bcs: vlog_v=1.2656, vlog_low=1.1853, vlog_late=1.2656, dip_mv=80.277, recovery_mv=0.013343, readout_ua=0.99569
-   ff_hot_wcs: vlog_v=2.3095, vlog_low=2.1687, vlog_late=2.3098, dip_mv=140.77, recovery_mv=0.36717, readout_ua=1.0354
+   ss_hot_3v0: vlog_v=1.4951, vlog_low=1.4469, vlog_late=1.4954, dip_mv=48.227, recovery_mv=0.32305, readout_ua=1.0172
+   ff_cold_3v6: vlog_v=2.1665, vlog_low=2.0447, vlog_late=2.1665, dip_mv=121.78, recovery_mv=0.0044355, readout_ua=1.0185
+   ff_hot_3v0: vlog_v=1.7522, vlog_low=1.6679, vlog_late=1.7522, dip_mv=84.264, recovery_mv=0.05179, readout_ua=1.0256
+   ss_cold_bcs: vlog_v=1.3069, vlog_low=1.2739, vlog_late=1.3069, dip_mv=33.044, recovery_mv=0.0063352, readout_ua=0.99904
+   ff_hot_wcs: vlog_v=2.3507, vlog_low=2.2285, vlog_late=2.3509, dip_mv=122.16, recovery_mv=0.24291, readout_ua=1.0352
 
 Rows:
 
 ::
 
-   vlog_readout, met on the schematic: 0.9956918 uA (at least 0.5, at most 2) at ss_cold_bcs; 5 values from 0.99569 to 1.0354
-   vlog_recovery, met on the schematic: 0.491436 mV (at most 2) at ss_hot_3v0; 5 values from 0.008131 to 0.49144
+   vlog_readout, met on the schematic: 0.9990417 uA (at least 0.5, at most 2) at ss_cold_bcs; 5 values from 0.99904 to 1.0352
+   vlog_recovery, met on the schematic: 0.323046 mV (at most 2) at ss_hot_3v0; 5 values from 0.0044355 to 0.32305
+
+vrstref, vrstref_loop
+---------------------
+
+Run: ``signoff sim crossings/crossings.toml vrstref_loop --corner ss_hot_3v0,ff_cold_3v6,ff_hot_3v0,ss_cold_bcs,ff_hot_wcs --samples 0 -j 5 --out build/crossings/vrstref_loop --at iph=10p,500n``
+
+Netlists, as signoff names them: Schematic of vlogref, vrstref, pixel. Any cell not
+named there is extracted.
+
+Figures:
+
+::
+
+   ss_hot_3v0 iph=10p: line_v=0.97862, dc_gain_db=18.41, pm_deg=79.507
+   ss_hot_3v0 iph=500n: line_v=0.98068, dc_gain_db=15.19, pm_deg=81.597
+   ff_cold_3v6 iph=10p: line_v=2.0756, dc_gain_db=37, pm_deg=44.08
+   ff_cold_3v6 iph=500n: line_v=2.0758, dc_gain_db=36.99, pm_deg=42.022
+   ff_hot_3v0 iph=10p: line_v=1.257, dc_gain_db=30.59, pm_deg=64.399
+   ff_hot_3v0 iph=500n: line_v=1.2574, dc_gain_db=30.18, pm_deg=62.931
+   ss_cold_bcs iph=10p: line_v=1.2841, dc_gain_db=34.6, pm_deg=54.935
+   ss_cold_bcs iph=500n: line_v=1.2844, dc_gain_db=34.55, pm_deg=53.134
+   ff_hot_wcs iph=10p: line_v=1.8373, dc_gain_db=31.78, pm_deg=67.847
+   ff_hot_wcs iph=500n: line_v=1.8377, dc_gain_db=31.7, pm_deg=66.397
+
+Rows:
+
+::
+
+   vrstref_pm, missed on the schematic: 42.022 deg (at least 45) at ff_cold_3v6 iph=500n; 10 values from 42.022 to 81.597, 2 outside
+
+vrstref, vrstref_settle
+-----------------------
+
+Run: ``signoff sim crossings/crossings.toml vrstref_settle --corner ss_hot_3v0,ff_cold_3v6,ff_hot_3v0,ss_cold_bcs,ff_hot_wcs --samples 0 -j 5 --out build/crossings/vrstref_settle --at iph=10p,500n``
+
+Netlists, as signoff names them: Schematic of vlogref, vrstref, pixel, lvshift, rstslew. Any cell not
+named there is extracted.
+
+Figures:
+
+::
+
+   ss_hot_3v0 iph=10p: vrst_v=0.97592, vdd_less_vrst_v=2.0241, replica_drain_mv=-2.6742, amplifier_out_v=1.9088, reset_error_mv=0.00021163, startup_us=0.77911, settle_mv=0.0015625
+   ss_hot_3v0 iph=500n: vrst_v=0.97841, vdd_less_vrst_v=2.0216, replica_drain_mv=-3.053, amplifier_out_v=1.8918, reset_error_mv=6.5097, startup_us=0.81402, settle_mv=0.051797
+   ff_cold_3v6 iph=10p: vrst_v=2.074, vdd_less_vrst_v=1.526, replica_drain_mv=1.2807, amplifier_out_v=3.1503, reset_error_mv=3.5574e-05, startup_us=0.40175, settle_mv=0.00022428
+   ff_cold_3v6 iph=500n: vrst_v=2.0744, vdd_less_vrst_v=1.5256, replica_drain_mv=1.2089, amplifier_out_v=3.1358, reset_error_mv=1.2199, startup_us=0.42889, settle_mv=0.0069913
+   ff_hot_3v0 iph=10p: vrst_v=1.2547, vdd_less_vrst_v=1.7453, replica_drain_mv=-1.4576, amplifier_out_v=2.1373, reset_error_mv=8.417e-05, startup_us=0.57529, settle_mv=0.00017933
+   ff_hot_3v0 iph=500n: vrst_v=1.2554, vdd_less_vrst_v=1.7446, replica_drain_mv=-1.5718, amplifier_out_v=2.1191, reset_error_mv=2.7569, startup_us=0.62912, settle_mv=0.012383
+   ss_cold_bcs iph=10p: vrst_v=1.2823, vdd_less_vrst_v=1.7177, replica_drain_mv=0.72048, amplifier_out_v=2.3349, reset_error_mv=0.00010026, startup_us=0.44889, settle_mv=8.3093e-05
+   ss_cold_bcs iph=500n: vrst_v=1.2827, vdd_less_vrst_v=1.7173, replica_drain_mv=0.6443, amplifier_out_v=2.3194, reset_error_mv=3.3017, startup_us=0.59484, settle_mv=0.0024984
+   ff_hot_wcs iph=10p: vrst_v=1.835, vdd_less_vrst_v=1.765, replica_drain_mv=-0.97217, amplifier_out_v=2.8235, reset_error_mv=5.2111e-05, startup_us=0.59002, settle_mv=0.0001062
+   ff_hot_wcs iph=500n: vrst_v=1.8357, vdd_less_vrst_v=1.7643, replica_drain_mv=-1.0668, amplifier_out_v=2.8056, reset_error_mv=1.7018, startup_us=0.66501, settle_mv=0.015721
+
+Rows:
+
+::
+
+   vrstref_settle, not measured: settle_mv is 0.051797 against at most 10 mV, so it seems not to be printed in mV; if it is right, give the [[bench]] as_printed = ["settle_mv"]
+   vrstref_startup, met on the schematic: 0.814022 us (at most 10) at ss_hot_3v0 iph=500n; 10 values from 0.40175 to 0.81402
 
 testmirror, testmirror_gain
 ---------------------------
 
 Run: ``signoff sim crossings/crossings.toml testmirror_gain --corner ss_hot_3v0,ff_cold_3v6,ff_hot_3v0,ss_cold_bcs,ff_hot_wcs --samples 0 -j 5 --out build/crossings/testmirror_gain``
 
-Netlists, as signoff names them: Schematic of vlogref, testmirror, cci. Any cell not
+Netlists, as signoff names them: Schematic of vlogref, vrstref, testmirror, cci. Any cell not
 named there is extracted.
 
 Figures:
@@ -131,7 +214,7 @@ cci, cci_bus
 
 Run: ``signoff sim crossings/crossings.toml cci_bus --corner ss_hot_3v0,ff_cold_3v6,ff_hot_3v0,ss_cold_bcs,ff_hot_wcs --samples 0 -j 5 --out build/crossings/cci_bus``
 
-Netlists, as signoff names them: Schematic of vlogref, testmirror, pixel, cci. Any cell not
+Netlists, as signoff names them: Schematic of vlogref, vrstref, testmirror, pixel, cci. Any cell not
 named there is extracted.
 
 Figures:
@@ -140,117 +223,117 @@ Figures:
 
    ss_hot_3v0: vbus_max=2.7501, vbus_min=2.7471, vy_value=2.7495, deviation_mv=2.3929, imir_0=-1.8827e-10, iz_0=-4.9796e-09, itest_1u=1.0243e-06, imir_1u=1.0243e-06, itest_10u=1.0023e-05, imir_10u=1.0022e-05, iz_10u=1.0025e-05, mirror_error_pct=0.0033279, z_offset_na=-4.7914, z_error_pct=0.027566
    ff_cold_3v6: vbus_max=3.3493, vbus_min=3.3467, vy_value=3.3495, deviation_mv=2.8273, imir_0=-3.0931e-10, iz_0=-3.8328e-10, itest_1u=1.0297e-06, imir_1u=1.0297e-06, itest_10u=1.0029e-05, imir_10u=1.0028e-05, iz_10u=1.0045e-05, mirror_error_pct=0.006258, z_offset_na=-0.073979, z_error_pct=0.16639
-   ff_hot_3v0: vbus_max=2.7493, vbus_min=2.7468, vy_value=2.7495, deviation_mv=2.6853, imir_0=-3.0824e-11, iz_0=-2.8393e-09, itest_1u=1.0252e-06, imir_1u=1.0252e-06, itest_10u=1.0024e-05, imir_10u=1.0023e-05, iz_10u=1.003e-05, mirror_error_pct=0.0034303, z_offset_na=-2.8085, z_error_pct=0.061785
+   ff_hot_3v0: vbus_max=2.7493, vbus_min=2.7468, vy_value=2.7495, deviation_mv=2.6853, imir_0=-3.0821e-11, iz_0=-2.8393e-09, itest_1u=1.0252e-06, imir_1u=1.0252e-06, itest_10u=1.0024e-05, imir_10u=1.0023e-05, iz_10u=1.003e-05, mirror_error_pct=0.0034303, z_offset_na=-2.8085, z_error_pct=0.061785
    ss_cold_bcs: vbus_max=2.7501, vbus_min=2.7475, vy_value=2.7495, deviation_mv=1.9854, imir_0=-2.4059e-10, iz_0=-2.8856e-09, itest_1u=1.0227e-06, imir_1u=1.0227e-06, itest_10u=1.0022e-05, imir_10u=1.0021e-05, iz_10u=1.0027e-05, mirror_error_pct=0.0030559, z_offset_na=-2.645, z_error_pct=0.054915
-   ff_hot_wcs: vbus_max=3.3492, vbus_min=3.3462, vy_value=3.3495, deviation_mv=3.2905, imir_0=-3.3644e-11, iz_0=-9.5286e-10, itest_1u=1.0312e-06, imir_1u=1.0312e-06, itest_10u=1.003e-05, imir_10u=1.0029e-05, iz_10u=1.0041e-05, mirror_error_pct=0.0059791, z_offset_na=-0.91922, z_error_pct=0.1203
+   ff_hot_wcs: vbus_max=3.3492, vbus_min=3.3462, vy_value=3.3495, deviation_mv=3.2905, imir_0=-3.3632e-11, iz_0=-9.5285e-10, itest_1u=1.0312e-06, imir_1u=1.0312e-06, itest_10u=1.003e-05, imir_10u=1.0029e-05, iz_10u=1.0041e-05, mirror_error_pct=0.0059791, z_offset_na=-0.91922, z_error_pct=0.1203
 
 Rows:
 
 ::
 
-   bus_voltage, met on the schematic: 3.29051 mV (at most 30) at ff_hot_wcs; 5 values from 1.9854 to 3.2905
+   bus_voltage, met on the schematic: 3.29049 mV (at most 30) at ff_hot_wcs; 5 values from 1.9854 to 3.2905
 
 cci, cci_startup
 ----------------
 
 Run: ``signoff sim crossings/crossings.toml cci_startup --corner ss_hot_3v0,ff_cold_3v6,ff_hot_3v0,ss_cold_bcs,ff_hot_wcs --samples 0 -j 5 --out build/crossings/cci_startup --at ibus=0,1u``
 
-Netlists, as signoff names them: Schematic of vlogref, testmirror, pixel, cci. Any cell not
+Netlists, as signoff names them: Schematic of vlogref, vrstref, testmirror, pixel, cci. Any cell not
 named there is extracted.
 
 Figures:
 
 ::
 
-   ss_hot_3v0 ibus=0.0: final_error_mv=2.7474, z_final_ua=-0.004867, settle_us=3.9892
-   ss_hot_3v0 ibus=1u: final_error_mv=2.3657, z_final_ua=1.0202, settle_us=3.5823
-   ff_cold_3v6 ibus=0.0: final_error_mv=2.5666, z_final_ua=-0.00038477, settle_us=4.1126
-   ff_cold_3v6 ibus=1u: final_error_mv=2.371, z_final_ua=1.0317, settle_us=3.7037
-   ff_hot_3v0 ibus=0.0: final_error_mv=2.9611, z_final_ua=-0.0021964, settle_us=3.6394
-   ff_hot_3v0 ibus=1u: final_error_mv=2.5757, z_final_ua=1.0227, settle_us=3.2041
-   ss_cold_bcs ibus=0.0: final_error_mv=1.9653, z_final_ua=-0.002886, settle_us=3.8617
-   ss_cold_bcs ibus=1u: final_error_mv=1.7263, z_final_ua=1.0211, settle_us=3.6615
-   ff_hot_wcs ibus=0.0: final_error_mv=3.4116, z_final_ua=0.00018909, settle_us=4.2384
+   ss_hot_3v0 ibus=0.0: final_error_mv=2.7474, z_final_ua=-0.004867, settle_us=3.9916
+   ss_hot_3v0 ibus=1u: final_error_mv=2.3657, z_final_ua=1.0202, settle_us=3.5848
+   ff_cold_3v6 ibus=0.0: final_error_mv=2.5666, z_final_ua=-0.00038477, settle_us=4.1083
+   ff_cold_3v6 ibus=1u: final_error_mv=2.371, z_final_ua=1.0317, settle_us=3.7032
+   ff_hot_3v0 ibus=0.0: final_error_mv=2.9611, z_final_ua=-0.0021964, settle_us=3.6398
+   ff_hot_3v0 ibus=1u: final_error_mv=2.5757, z_final_ua=1.0227, settle_us=3.2043
+   ss_cold_bcs ibus=0.0: final_error_mv=1.9653, z_final_ua=-0.002886, settle_us=3.8616
+   ss_cold_bcs ibus=1u: final_error_mv=1.7263, z_final_ua=1.0211, settle_us=3.6626
+   ff_hot_wcs ibus=0.0: final_error_mv=3.4116, z_final_ua=0.00018909, settle_us=4.2392
    ff_hot_wcs ibus=1u: final_error_mv=3.0511, z_final_ua=1.0311, settle_us=3.614
 
 Rows:
 
 ::
 
-   cci_startup, met on the schematic: 4.23838 us (at most 10) at ff_hot_wcs ibus=0.0; 10 values from 3.2041 to 4.2384
+   cci_startup, met on the schematic: 4.23915 us (at most 10) at ff_hot_wcs ibus=0.0; 10 values from 3.2043 to 4.2392
 
 srmem_pair, srmem_error
 -----------------------
 
 Run: ``signoff sim crossings/crossings.toml srmem_error --corner ss_hot_3v0,ff_cold_3v6,ff_hot_3v0,ss_cold_bcs,ff_hot_wcs --samples 0 -j 5 --out build/crossings/srmem_error``
 
-Netlists, as signoff names them: Schematic of vlogref, cci, integrator. Any cell not
+Netlists, as signoff names them: Schematic of vlogref, vrstref, cci, integrator. Any cell not
 named there is extracted.
 
 Figures:
 
 ::
 
-   ss_hot_3v0: stored_s=9.996e-06, stored_d=9.996e-06, charge_d=4.9836e-12, charge_s=4.9845e-12, error_d_na=-28.733, error_s_na=-26.925, error_na=28.733
-   ff_cold_3v6: stored_s=9.9978e-06, stored_d=9.9978e-06, charge_d=5.0094e-12, charge_s=5.0109e-12, error_d_na=21.053, error_s_na=23.878, error_na=23.878
-   ff_hot_3v0: stored_s=9.9963e-06, stored_d=9.9963e-06, charge_d=4.9919e-12, charge_s=4.9932e-12, error_d_na=-12.416, error_s_na=-9.951, error_na=12.416
-   ss_cold_bcs: stored_s=9.9977e-06, stored_d=9.9977e-06, charge_d=4.9887e-12, charge_s=4.99e-12, error_d_na=-20.184, error_s_na=-17.765, error_na=20.184
-   ff_hot_wcs: stored_s=9.9964e-06, stored_d=9.9963e-06, charge_d=5.0008e-12, charge_s=5.0017e-12, error_d_na=5.2212, error_s_na=6.9604, error_na=6.9604
+   ss_hot_3v0: stored_s=9.996e-06, stored_d=9.996e-06, charge_d=4.9835e-12, charge_s=4.9845e-12, error_d_na=-28.992, error_s_na=-27.005, error_na=28.992
+   ff_cold_3v6: stored_s=9.9978e-06, stored_d=9.9978e-06, charge_d=5.0094e-12, charge_s=5.0108e-12, error_d_na=20.991, error_s_na=23.79, error_na=23.79
+   ff_hot_3v0: stored_s=9.9963e-06, stored_d=9.9963e-06, charge_d=4.9919e-12, charge_s=4.9931e-12, error_d_na=-12.508, error_s_na=-10.16, error_na=12.508
+   ss_cold_bcs: stored_s=9.9977e-06, stored_d=9.9977e-06, charge_d=4.9887e-12, charge_s=4.9899e-12, error_d_na=-20.266, error_s_na=-17.906, error_na=20.266
+   ff_hot_wcs: stored_s=9.9964e-06, stored_d=9.9963e-06, charge_d=5.0007e-12, charge_s=5.0016e-12, error_d_na=5.1086, error_s_na=6.8218, error_na=6.8218
 
 Rows:
 
 ::
 
-   memory_error, met on the schematic: 28.7325 nA (at most 100) at ss_hot_3v0; 5 values from 6.9604 to 28.733
+   memory_error, met on the schematic: 28.9924 nA (at most 100) at ss_hot_3v0; 5 values from 6.8218 to 28.992
 
 integrator, integrator_loop
 ---------------------------
 
 Run: ``signoff sim crossings/crossings.toml integrator_loop --corner ss_hot_3v0,ff_cold_3v6,ff_hot_3v0,ss_cold_bcs,ff_hot_wcs --samples 0 -j 5 --out build/crossings/integrator_loop``
 
-Netlists, as signoff names them: Schematic of vlogref, comparator. Any cell not
+Netlists, as signoff names them: Schematic of vlogref, vrstref, comparator. Any cell not
 named there is extracted.
 
 Figures:
 
 ::
 
-   ss_hot_3v0: pm_free_deg=71.766, cm_pm_free_deg=71.94, pm_hold_a_deg=76.271, cm_pm_hold_a_deg=87.667, pm_hold_b_deg=76.265, cm_pm_hold_b_deg=87.667, pm_deg=71.766..76.271, cm_pm_deg=71.94..87.667
-   ff_cold_3v6: pm_free_deg=70.406, cm_pm_free_deg=68.059, pm_hold_a_deg=74.286, cm_pm_hold_a_deg=87.346, pm_hold_b_deg=74.281, cm_pm_hold_b_deg=87.346, pm_deg=70.406..74.286, cm_pm_deg=68.059..87.346
-   ff_hot_3v0: pm_free_deg=71.788, cm_pm_free_deg=68.907, pm_hold_a_deg=76.193, cm_pm_hold_a_deg=86.941, pm_hold_b_deg=76.187, cm_pm_hold_b_deg=86.941, pm_deg=71.788..76.193, cm_pm_deg=68.907..86.941
-   ss_cold_bcs: pm_free_deg=69.648, cm_pm_free_deg=70.041, pm_hold_a_deg=73.699, cm_pm_hold_a_deg=87.042, pm_hold_b_deg=73.694, cm_pm_hold_b_deg=87.042, pm_deg=69.648..73.699, cm_pm_deg=70.041..87.042
-   ff_hot_wcs: pm_free_deg=72.329, cm_pm_free_deg=70.124, pm_hold_a_deg=76.725, cm_pm_hold_a_deg=87.955, pm_hold_b_deg=76.72, cm_pm_hold_b_deg=87.955, pm_deg=72.329..76.725, cm_pm_deg=70.124..87.955
+   ss_hot_3v0: pm_free_deg=71.755, cm_pm_free_deg=73.516, pm_hold_a_deg=76.31, cm_pm_hold_a_deg=87.687, pm_hold_b_deg=76.303, cm_pm_hold_b_deg=87.687, pm_deg=71.755..76.31, cm_pm_deg=73.516..87.687
+   ff_cold_3v6: pm_free_deg=70.423, cm_pm_free_deg=69.915, pm_hold_a_deg=74.313, cm_pm_hold_a_deg=87.395, pm_hold_b_deg=74.307, cm_pm_hold_b_deg=87.395, pm_deg=70.423..74.313, cm_pm_deg=69.915..87.395
+   ff_hot_3v0: pm_free_deg=71.792, cm_pm_free_deg=70.794, pm_hold_a_deg=76.219, cm_pm_hold_a_deg=86.988, pm_hold_b_deg=76.213, cm_pm_hold_b_deg=86.988, pm_deg=71.792..76.219, cm_pm_deg=70.794..86.988
+   ss_cold_bcs: pm_free_deg=69.661, cm_pm_free_deg=71.744, pm_hold_a_deg=73.746, cm_pm_hold_a_deg=87.082, pm_hold_b_deg=73.74, cm_pm_hold_b_deg=87.082, pm_deg=69.661..73.746, cm_pm_deg=71.744..87.082
+   ff_hot_wcs: pm_free_deg=72.336, cm_pm_free_deg=71.795, pm_hold_a_deg=76.753, cm_pm_hold_a_deg=87.985, pm_hold_b_deg=76.747, cm_pm_hold_b_deg=87.985, pm_deg=72.336..76.753, cm_pm_deg=71.795..87.985
 
 Rows:
 
 ::
 
-   integrator_pm, met on the schematic: 69.648 deg (at least 55) at ss_cold_bcs; 15 values from 69.648 to 76.725
-   cmfb_pm, met on the schematic: 68.059 deg (at least 45) at ff_cold_3v6; 10 values from 68.059 to 87.955
+   integrator_pm, met on the schematic: 69.661 deg (at least 55) at ss_cold_bcs; 15 values from 69.661 to 76.753
+   cmfb_pm, met on the schematic: 69.915 deg (at least 45) at ff_cold_3v6; 10 values from 69.915 to 87.985
 
 integrator, integrator_startup
 ------------------------------
 
 Run: ``signoff sim crossings/crossings.toml integrator_startup --corner ss_hot_3v0,ff_cold_3v6,ff_hot_3v0,ss_cold_bcs,ff_hot_wcs --samples 0 -j 5 --out build/crossings/integrator_startup``
 
-Netlists, as signoff names them: Schematic of vlogref, integrator, comparator. Any cell not
+Netlists, as signoff names them: Schematic of vlogref, vrstref, integrator, comparator. Any cell not
 named there is extracted.
 
 Figures:
 
 ::
 
-   ss_hot_3v0: output_cm_v=1.3142, vcmi_v=0.87908, settle_us=1.1658
-   ff_cold_3v6: output_cm_v=1.546, vcmi_v=0.81814, settle_us=0.93169
-   ff_hot_3v0: output_cm_v=1.2906, vcmi_v=0.77887, settle_us=0.96976
-   ss_cold_bcs: output_cm_v=1.3455, vcmi_v=0.91505, settle_us=0.87579
-   ff_hot_wcs: output_cm_v=1.5184, vcmi_v=0.78223, settle_us=1.2562
+   ss_hot_3v0: output_cm_v=1.3139, vcmi_v=0.87908, settle_us=2.0195
+   ff_cold_3v6: output_cm_v=1.5459, vcmi_v=0.81814, settle_us=0.98051
+   ff_hot_3v0: output_cm_v=1.2906, vcmi_v=0.77887, settle_us=1.1051
+   ss_cold_bcs: output_cm_v=1.3451, vcmi_v=0.91505, settle_us=1.7035
+   ff_hot_wcs: output_cm_v=1.5185, vcmi_v=0.78223, settle_us=1.469
 
 Rows:
 
 ::
 
-   integrator_startup, met on the schematic: 1.25618 us (at most 10) at ff_hot_wcs; 5 values from 0.87579 to 1.2562
+   integrator_startup, met on the schematic: 2.01952 us (at most 10) at ss_hot_3v0; 5 values from 0.98051 to 2.0195
 
 integrator, integrator_windows
 ------------------------------
@@ -264,17 +347,41 @@ Figures:
 
 ::
 
-   ss_hot_3v0: vod_low_mv=59.728, vod_high_mv=24.13, slope_error_mv=9.2718, excursion_mv=72.578, supply_ua=130.1
-   ff_cold_3v6: vod_low_mv=76.1, vod_high_mv=37.63, slope_error_mv=7.6297, excursion_mv=34.203, supply_ua=138.45
-   ff_hot_3v0: vod_low_mv=72.738, vod_high_mv=29.502, slope_error_mv=3.7381, excursion_mv=58.537, supply_ua=131.62
-   ss_cold_bcs: vod_low_mv=77.73, vod_high_mv=45.11, slope_error_mv=15.11, excursion_mv=77.767, supply_ua=133.17
-   ff_hot_wcs: vod_low_mv=59.081, vod_high_mv=21.141, slope_error_mv=9.9189, excursion_mv=46.321, supply_ua=134.46
+   ss_hot_3v0: vod_low_mv=60.3, vod_high_mv=24.147, slope_error_mv=8.7, excursion_mv=74.344, supply_ua=131.09
+   ff_cold_3v6: vod_low_mv=75.985, vod_high_mv=37.517, slope_error_mv=7.5168, excursion_mv=34.595, supply_ua=143.93
+   ff_hot_3v0: vod_low_mv=72.408, vod_high_mv=29.022, slope_error_mv=3.4075, excursion_mv=59.054, supply_ua=134.23
+   ss_cold_bcs: vod_low_mv=76.933, vod_high_mv=43.214, slope_error_mv=13.214, excursion_mv=76.79, supply_ua=134.19
+   ff_hot_wcs: vod_low_mv=59.842, vod_high_mv=22.115, slope_error_mv=9.1578, excursion_mv=46.803, supply_ua=139.05
 
 Rows:
 
 ::
 
-   integrator_slope_error, missed on the schematic: 15.10996 mV (at most 10) at ss_cold_bcs; 5 values from 3.7381 to 15.11, 1 outside
+   integrator_slope_error, missed on the schematic: 13.2143 mV (at most 10) at ss_cold_bcs; 5 values from 3.4075 to 13.214, 1 outside
+
+integrator, integrator_wake
+---------------------------
+
+Run: ``signoff sim crossings/crossings.toml integrator_wake --corner ss_hot_3v0,ff_cold_3v6,ff_hot_3v0,ss_cold_bcs,ff_hot_wcs --samples 0 -j 5 --out build/crossings/integrator_wake``
+
+Netlists, as signoff names them: Schematic of vlogref, vrstref, lvshift, integrator, comparator. Any cell not
+named there is extracted.
+
+Figures:
+
+::
+
+   ss_hot_3v0: output_cm_sleep_v=1.3087, output_cm_v=1.3139, vcmi_step_mv=212.33, settle_us=0.56273, margin_us=0.63727
+   ff_cold_3v6: output_cm_sleep_v=1.5421, output_cm_v=1.5459, vcmi_step_mv=200.34, settle_us=0.32935, margin_us=0.87065
+   ff_hot_3v0: output_cm_sleep_v=1.2875, output_cm_v=1.2906, vcmi_step_mv=208.44, settle_us=0.43674, margin_us=0.76326
+   ss_cold_bcs: output_cm_sleep_v=1.3369, output_cm_v=1.3451, vcmi_step_mv=186.66, settle_us=0.37585, margin_us=0.82415
+   ff_hot_wcs: output_cm_sleep_v=1.5184, output_cm_v=1.5185, vcmi_step_mv=211.45, settle_us=0.47069, margin_us=0.72931
+
+Rows:
+
+::
+
+   integrator_wake, met on the schematic: 0.562733 us (at most 1.2) at ss_hot_3v0; 5 values from 0.32935 to 0.56273
 
 comparator, comparator_offset
 -----------------------------
@@ -288,9 +395,9 @@ Figures:
 
 ::
 
-   ss_hot_3v0: offset_mv=0.27096
-   ff_cold_3v6: offset_mv=0.26278
-   ff_hot_3v0: offset_mv=0.26852
+   ss_hot_3v0: offset_mv=0.271
+   ff_cold_3v6: offset_mv=0.26277
+   ff_hot_3v0: offset_mv=0.26851
    ss_cold_bcs: offset_mv=0.26744
    ff_hot_wcs: offset_mv=0.26585
 
@@ -303,41 +410,61 @@ Rows:
 column, column_flag
 -------------------
 
-Run: ``signoff sim crossings/crossings.toml column_flag --corner ss_hot_3v0,ff_cold_3v6,ff_hot_3v0,ss_cold_bcs,ff_hot_wcs --samples 0 -j 5 --out build/crossings/column_flag --at iph=10p,500n``
+Run: ``signoff sim crossings/crossings.toml column_flag --corner ss_hot_3v0,ff_cold_3v6,ff_hot_3v0,ss_cold_bcs,ff_hot_wcs --samples 0 -j 5 --out build/crossings/column_flag --at iph=30p,300p,2n,50n,200n,500n``
 
-Netlists, as signoff names them: Schematic of vlogref, pixel, testmirror, cci, integrator and 3 more. Any cell not
+Netlists, as signoff names them: Schematic of vlogref, vrstref, pixel, testmirror, cci and 5 more. Any cell not
 named there is extracted.
 
 Figures:
 
 ::
 
-   ss_hot_3v0 iph=10p: log_flag=0, flag_ok=1, slope_vod_mv=-22.348, level_vod_mv=-298.94, power_mw=0.5316, dro_ua=0.18586, reset_error_mv=0.0025812, input_excursion_mv=39.489
-   ss_hot_3v0 iph=500n: log_flag=1, flag_ok=1, slope_vod_mv=-25.977, level_vod_mv=315.73, power_mw=0.51224, dro_ua=6.9629, reset_error_mv=7.0827, input_excursion_mv=33.749
-   ff_cold_3v6 iph=10p: log_flag=0, flag_ok=1, slope_vod_mv=-2.9969, level_vod_mv=-330.74, power_mw=0.69522, dro_ua=0.4915, reset_error_mv=0.0023036, input_excursion_mv=45.16
-   ff_cold_3v6 iph=500n: log_flag=1, flag_ok=1, slope_vod_mv=-29.402, level_vod_mv=944.19, power_mw=0.65473, dro_ua=11.992, reset_error_mv=2.5772, input_excursion_mv=39.96
-   ff_hot_3v0 iph=10p: log_flag=0, flag_ok=1, slope_vod_mv=-25.695, level_vod_mv=-352.42, power_mw=0.54432, dro_ua=0.29108, reset_error_mv=0.0047145, input_excursion_mv=46.268
-   ff_hot_3v0 iph=500n: log_flag=1, flag_ok=1, slope_vod_mv=-30.851, level_vod_mv=599.4, power_mw=0.51946, dro_ua=8.9041, reset_error_mv=5.1211, input_excursion_mv=40.713
-   ss_cold_bcs iph=10p: log_flag=0, flag_ok=1, slope_vod_mv=-10.369, level_vod_mv=-362.61, power_mw=0.54966, dro_ua=0.21739, reset_error_mv=0.0042331, input_excursion_mv=38.287
-   ss_cold_bcs iph=500n: log_flag=1, flag_ok=1, slope_vod_mv=-31.222, level_vod_mv=628.38, power_mw=0.52386, dro_ua=9.1265, reset_error_mv=6.2548, input_excursion_mv=33.138
-   ff_hot_wcs iph=10p: log_flag=0, flag_ok=1, slope_vod_mv=-22.905, level_vod_mv=-280.34, power_mw=0.66608, dro_ua=0.37253, reset_error_mv=0.0029829, input_excursion_mv=43.338
-   ff_hot_wcs iph=500n: log_flag=1, flag_ok=1, slope_vod_mv=-24.535, level_vod_mv=498.96, power_mw=0.63604, dro_ua=9.0035, reset_error_mv=3.2061, input_excursion_mv=41.788
+   ss_hot_3v0 iph=30p: simulated_us=54.001, log_flag=0, flag_ok=1, slope_vod_mv=-18.692, level_vod_mv=-279.12, power_mw=0.33687, vrstref_ua=4.5353, dro_ua=0.38931, reset_error_mv=0.0050333, input_excursion_mv=51.478, vy_pin_ua=3.327, vy_pin_peak_ua=12.917
+   ss_hot_3v0 iph=300p: simulated_us=54.001, log_flag=0, flag_ok=1, slope_vod_mv=13.136, level_vod_mv=-175.09, power_mw=0.33437, vrstref_ua=4.535, dro_ua=1.5345, reset_error_mv=0.0085463, input_excursion_mv=45.821, vy_pin_ua=3.1623, vy_pin_peak_ua=12.918
+   ss_hot_3v0 iph=2n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-12.227, level_vod_mv=303.33, power_mw=0.31869, vrstref_ua=4.5333, dro_ua=6.8187, reset_error_mv=0.030718, input_excursion_mv=33.76, vy_pin_ua=2.2029, vy_pin_peak_ua=12.922
+   ss_hot_3v0 iph=50n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-25.746, level_vod_mv=429.52, power_mw=0.31367, vrstref_ua=4.4853, dro_ua=8.2148, reset_error_mv=0.65303, input_excursion_mv=40.991, vy_pin_ua=1.9091, vy_pin_peak_ua=12.917
+   ss_hot_3v0 iph=200n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-25.799, level_vod_mv=480.52, power_mw=0.31198, vrstref_ua=4.3353, dro_ua=8.7799, reset_error_mv=2.5905, input_excursion_mv=44.061, vy_pin_ua=1.8031, vy_pin_peak_ua=12.92
+   ss_hot_3v0 iph=500n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-25.832, level_vod_mv=512.85, power_mw=0.31074, vrstref_ua=4.0354, dro_ua=9.1391, reset_error_mv=6.4298, input_excursion_mv=46.02, vy_pin_ua=1.7268, vy_pin_peak_ua=12.921
+   ff_cold_3v6 iph=30p: simulated_us=54.001, log_flag=0, flag_ok=1, slope_vod_mv=-10.528, level_vod_mv=-328.75, power_mw=0.43897, vrstref_ua=4.6514, dro_ua=0.51809, reset_error_mv=0.0011817, input_excursion_mv=37.183, vy_pin_ua=3.4778, vy_pin_peak_ua=13.171
+   ff_cold_3v6 iph=300p: simulated_us=54.001, log_flag=0, flag_ok=1, slope_vod_mv=69.495, level_vod_mv=-52.091, power_mw=0.43236, vrstref_ua=4.6511, dro_ua=3.0173, reset_error_mv=0.0018329, input_excursion_mv=37.123, vy_pin_ua=3.1165, vy_pin_peak_ua=13.167
+   ff_cold_3v6 iph=2n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-29.734, level_vod_mv=424.08, power_mw=0.41457, vrstref_ua=4.6494, dro_ua=7.3243, reset_error_mv=0.0059636, input_excursion_mv=36.702, vy_pin_ua=2.2395, vy_pin_peak_ua=13.166
+   ff_cold_3v6 iph=50n: ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.57344e-05, timestep = 2.5e-20: trouble with dparea-instance d.xpix.xd1.d1, run simulation(s) aborted; see build/crossings/column_flag/spec/column_flag/ff_cold_3v6_iph_50n/run.log
+   ff_cold_3v6 iph=200n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-29.482, level_vod_mv=643.25, power_mw=0.40742, vrstref_ua=4.4514, dro_ua=9.2955, reset_error_mv=0.48849, input_excursion_mv=36.402, vy_pin_ua=1.8717, vy_pin_peak_ua=13.159
+   ff_cold_3v6 iph=500n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-29.476, level_vod_mv=686.54, power_mw=0.4059, vrstref_ua=4.1514, dro_ua=9.6839, reset_error_mv=1.2194, input_excursion_mv=36.343, vy_pin_ua=1.7951, vy_pin_peak_ua=13.176
+   ff_hot_3v0 iph=30p: simulated_us=54.001, log_flag=0, flag_ok=1, slope_vod_mv=-22.495, level_vod_mv=-333.19, power_mw=0.34315, vrstref_ua=4.5695, dro_ua=0.46623, reset_error_mv=0.002675, input_excursion_mv=47.988, vy_pin_ua=3.3648, vy_pin_peak_ua=13.016
+   ff_hot_3v0 iph=300p: simulated_us=54.001, log_flag=0, flag_ok=1, slope_vod_mv=27.642, level_vod_mv=-165.9, power_mw=0.33996, vrstref_ua=4.5693, dro_ua=1.9786, reset_error_mv=0.0041775, input_excursion_mv=41.315, vy_pin_ua=3.1505, vy_pin_peak_ua=13.016
+   ff_hot_3v0 iph=2n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-30.6, level_vod_mv=363.9, power_mw=0.3245, vrstref_ua=4.5675, dro_ua=6.7811, reset_error_mv=0.013485, input_excursion_mv=30.928, vy_pin_ua=2.2249, vy_pin_peak_ua=13.015
+   ff_hot_3v0 iph=50n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-31.306, level_vod_mv=530.61, power_mw=0.31988, vrstref_ua=4.5195, dro_ua=8.2894, reset_error_mv=0.2772, input_excursion_mv=38.189, vy_pin_ua=1.9418, vy_pin_peak_ua=13.016
+   ff_hot_3v0 iph=200n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-31.234, level_vod_mv=597.06, power_mw=0.3182, vrstref_ua=4.3695, dro_ua=8.8902, reset_error_mv=1.1009, input_excursion_mv=41.128, vy_pin_ua=1.8342, vy_pin_peak_ua=13.016
+   ff_hot_3v0 iph=500n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-31.198, level_vod_mv=639.85, power_mw=0.3168, vrstref_ua=4.0696, dro_ua=9.2763, reset_error_mv=2.746, input_excursion_mv=43.19, vy_pin_ua=1.7525, vy_pin_peak_ua=13.015
+   ss_cold_bcs iph=30p: simulated_us=54.001, log_flag=0, flag_ok=1, slope_vod_mv=-7.4731, level_vod_mv=-342.7, power_mw=0.34301, vrstref_ua=4.5576, dro_ua=0.39682, reset_error_mv=0.0024532, input_excursion_mv=39.324, vy_pin_ua=3.3722, vy_pin_peak_ua=12.958
+   ss_cold_bcs iph=300p: simulated_us=54.001, log_flag=0, flag_ok=1, slope_vod_mv=57.003, level_vod_mv=-116.13, power_mw=0.33852, vrstref_ua=4.5573, dro_ua=2.4347, reset_error_mv=0.0042676, input_excursion_mv=31.746, vy_pin_ua=3.0784, vy_pin_peak_ua=12.957
+   ss_cold_bcs iph=2n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-31.318, level_vod_mv=400.42, power_mw=0.32312, vrstref_ua=4.5556, dro_ua=7.0901, reset_error_mv=0.015506, input_excursion_mv=30.102, vy_pin_ua=2.1563, vy_pin_peak_ua=12.958
+   ss_cold_bcs iph=50n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-31.378, level_vod_mv=545.9, power_mw=0.31918, vrstref_ua=4.5076, dro_ua=8.3967, reset_error_mv=0.33137, input_excursion_mv=30.58, vy_pin_ua=1.912, vy_pin_peak_ua=12.958
+   ss_cold_bcs iph=200n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-31.418, level_vod_mv=606.45, power_mw=0.31734, vrstref_ua=4.3576, dro_ua=8.9408, reset_error_mv=1.3177, input_excursion_mv=32.872, vy_pin_ua=1.803, vy_pin_peak_ua=12.954
+   ss_cold_bcs iph=500n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-31.467, level_vod_mv=647.13, power_mw=0.31627, vrstref_ua=4.0576, dro_ua=9.3066, reset_error_mv=3.287, input_excursion_mv=34.442, vy_pin_ua=1.7331, vy_pin_peak_ua=12.955
+   ff_hot_wcs iph=30p: simulated_us=54.001, log_flag=0, flag_ok=1, slope_vod_mv=-19.505, level_vod_mv=-268.6, power_mw=0.4268, vrstref_ua=4.6203, dro_ua=0.49769, reset_error_mv=0.0016696, input_excursion_mv=46.03, vy_pin_ua=3.4384, vy_pin_peak_ua=13.113
+   ff_hot_wcs iph=300p: simulated_us=54.001, log_flag=0, flag_ok=1, slope_vod_mv=22.004, level_vod_mv=-133.29, power_mw=0.42284, vrstref_ua=4.62, dro_ua=1.9932, reset_error_mv=0.002574, input_excursion_mv=40.042, vy_pin_ua=3.2221, vy_pin_peak_ua=13.113
+   ff_hot_wcs iph=2n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-22.835, level_vod_mv=320.62, power_mw=0.40373, vrstref_ua=4.6183, dro_ua=7.0255, reset_error_mv=0.0083223, input_excursion_mv=40.251, vy_pin_ua=2.2662, vy_pin_peak_ua=13.113
+   ff_hot_wcs iph=50n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-24.346, level_vod_mv=457.54, power_mw=0.39796, vrstref_ua=4.5703, dro_ua=8.5441, reset_error_mv=0.17134, input_excursion_mv=40.996, vy_pin_ua=1.9763, vy_pin_peak_ua=13.112
+   ff_hot_wcs iph=200n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-24.333, level_vod_mv=512.24, power_mw=0.39577, vrstref_ua=4.4203, dro_ua=9.1507, reset_error_mv=0.6807, input_excursion_mv=41.055, vy_pin_ua=1.864, vy_pin_peak_ua=13.113
+   ff_hot_wcs iph=500n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-24.346, level_vod_mv=547.75, power_mw=0.39433, vrstref_ua=4.1203, dro_ua=9.5449, reset_error_mv=1.6989, input_excursion_mv=41.934, vy_pin_ua=1.7893, vy_pin_peak_ua=13.113
 
 Rows:
 
 ::
 
-   mode_flag, met on the schematic: 1 1 = correct (at least 1) at ss_hot_3v0 iph=10p; 10 values from 1 to 1
-   power, met on the schematic: 0.6952166 mW (at most 0.7) at ff_cold_3v6 iph=10p; 10 values from 0.51224 to 0.69522
-   full_scale, missed on the schematic: 0.1858637 uA (at least 8, at most 12) at ss_hot_3v0 iph=10p; 10 values from 0.18586 to 11.992, 6 outside
-   reset_error, met on the schematic: 7.082701 mV (at most 10) at ss_hot_3v0 iph=500n; 10 values from 0.0023036 to 7.0827
-   input_excursion, missed on the schematic: 46.26816 mV (at most 20) at ff_hot_3v0 iph=10p; 10 values from 33.138 to 46.268, 10 outside
-   mode_flag_400p, met on the schematic: 1 1 = correct (at least 1) at ss_hot_3v0 iph=10p; 10 values from 1 to 1
-   full_scale_corners, missed on the schematic: 0.1858637 uA (at least 8, at most 12) at ss_hot_3v0 iph=10p; 10 values from 0.18586 to 11.992, 6 outside
-   power_margin, missed on the schematic: 0.6952166 mW (at most 0.63) at ff_cold_3v6 iph=10p; 10 values from 0.51224 to 0.69522, 4 outside
-   crossing_flag_tt, met on the schematic: 1 1 = correct (at least 1) at ss_hot_3v0 iph=10p; 10 values from 1 to 1
-   crossing_margin_tt, missed on the schematic: -31.22247 mV (at least 54) at ss_cold_bcs iph=500n; 10 values from -31.222 to -2.9969, 10 outside
-   crossing_flag_ss_cold, met on the schematic: 1 1 = correct (at least 1) at ss_hot_3v0 iph=10p; 10 values from 1 to 1
-   crossing_margin_ss_cold, missed on the schematic: -31.22247 mV (at least 54) at ss_cold_bcs iph=500n; 10 values from -31.222 to -2.9969, 10 outside
-   crossing_flag_ff_hot, met on the schematic: 1 1 = correct (at least 1) at ss_hot_3v0 iph=10p; 10 values from 1 to 1
-   crossing_margin_ff_hot, missed on the schematic: -31.22247 mV (at least 54) at ss_cold_bcs iph=500n; 10 values from -31.222 to -2.9969, 10 outside
+   mode_flag, not measured: 1 of 30 runs gave no value: at ff_cold_3v6 iph=50n, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.57344e-05, timestep = 2.5e-20: trouble with dparea-instance d.xpix.xd1.d1, run simulation(s) aborted; see build/crossings/column_flag/spec/column_flag/ff_cold_3v6_iph_50n/run.log
+   power, not measured: 1 of 30 runs gave no value: at ff_cold_3v6 iph=50n, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.57344e-05, timestep = 2.5e-20: trouble with dparea-instance d.xpix.xd1.d1, run simulation(s) aborted; see build/crossings/column_flag/spec/column_flag/ff_cold_3v6_iph_50n/run.log
+   full_scale, not measured: 1 of 30 runs gave no value: at ff_cold_3v6 iph=50n, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.57344e-05, timestep = 2.5e-20: trouble with dparea-instance d.xpix.xd1.d1, run simulation(s) aborted; see build/crossings/column_flag/spec/column_flag/ff_cold_3v6_iph_50n/run.log
+   reset_error, not measured: 1 of 30 runs gave no value: at ff_cold_3v6 iph=50n, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.57344e-05, timestep = 2.5e-20: trouble with dparea-instance d.xpix.xd1.d1, run simulation(s) aborted; see build/crossings/column_flag/spec/column_flag/ff_cold_3v6_iph_50n/run.log
+   input_excursion, not measured: 1 of 30 runs gave no value: at ff_cold_3v6 iph=50n, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.57344e-05, timestep = 2.5e-20: trouble with dparea-instance d.xpix.xd1.d1, run simulation(s) aborted; see build/crossings/column_flag/spec/column_flag/ff_cold_3v6_iph_50n/run.log
+   mode_flag_400p, not measured: 1 of 30 runs gave no value: at ff_cold_3v6 iph=50n, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.57344e-05, timestep = 2.5e-20: trouble with dparea-instance d.xpix.xd1.d1, run simulation(s) aborted; see build/crossings/column_flag/spec/column_flag/ff_cold_3v6_iph_50n/run.log
+   full_scale_corners, not measured: 1 of 30 runs gave no value: at ff_cold_3v6 iph=50n, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.57344e-05, timestep = 2.5e-20: trouble with dparea-instance d.xpix.xd1.d1, run simulation(s) aborted; see build/crossings/column_flag/spec/column_flag/ff_cold_3v6_iph_50n/run.log
+   power_margin, not measured: 1 of 30 runs gave no value: at ff_cold_3v6 iph=50n, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.57344e-05, timestep = 2.5e-20: trouble with dparea-instance d.xpix.xd1.d1, run simulation(s) aborted; see build/crossings/column_flag/spec/column_flag/ff_cold_3v6_iph_50n/run.log
+   crossing_flag_tt, not measured: 1 of 30 runs gave no value: at ff_cold_3v6 iph=50n, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.57344e-05, timestep = 2.5e-20: trouble with dparea-instance d.xpix.xd1.d1, run simulation(s) aborted; see build/crossings/column_flag/spec/column_flag/ff_cold_3v6_iph_50n/run.log
+   crossing_margin_tt, not measured: 1 of 30 runs gave no value: at ff_cold_3v6 iph=50n, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.57344e-05, timestep = 2.5e-20: trouble with dparea-instance d.xpix.xd1.d1, run simulation(s) aborted; see build/crossings/column_flag/spec/column_flag/ff_cold_3v6_iph_50n/run.log
+   crossing_flag_ss_cold, not measured: 1 of 30 runs gave no value: at ff_cold_3v6 iph=50n, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.57344e-05, timestep = 2.5e-20: trouble with dparea-instance d.xpix.xd1.d1, run simulation(s) aborted; see build/crossings/column_flag/spec/column_flag/ff_cold_3v6_iph_50n/run.log
+   crossing_margin_ss_cold, not measured: 1 of 30 runs gave no value: at ff_cold_3v6 iph=50n, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.57344e-05, timestep = 2.5e-20: trouble with dparea-instance d.xpix.xd1.d1, run simulation(s) aborted; see build/crossings/column_flag/spec/column_flag/ff_cold_3v6_iph_50n/run.log
+   crossing_flag_ff_hot, not measured: 1 of 30 runs gave no value: at ff_cold_3v6 iph=50n, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.57344e-05, timestep = 2.5e-20: trouble with dparea-instance d.xpix.xd1.d1, run simulation(s) aborted; see build/crossings/column_flag/spec/column_flag/ff_cold_3v6_iph_50n/run.log
+   crossing_margin_ff_hot, not measured: 1 of 30 runs gave no value: at ff_cold_3v6 iph=50n, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.57344e-05, timestep = 2.5e-20: trouble with dparea-instance d.xpix.xd1.d1, run simulation(s) aborted; see build/crossings/column_flag/spec/column_flag/ff_cold_3v6_iph_50n/run.log

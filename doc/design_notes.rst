@@ -126,7 +126,11 @@ ff_hot by at most 0.3 mV of V_OD, but in a CI run on commit 64bb5f5 three
 of the 57 whole-column runs stopped with "timestep too small" (a mismatch
 sample at the photodiode junction 0.44 us into start-up, and ff_hot at
 5 nA at VY), so the rig keeps 3e-4. An xtrtol of 4 or 7 stopped the same
-way at tt, and the trapezoidal rule at ss_cold.
+way at tt, and the trapezoidal rule at ss_cold. In the crossings run on
+commit 93e84bc (the per-pixel VRST references in place) xtrtol 3 stopped
+column_flag at ff, 3.6 V, -20 C and 50 nA at the photodiode junction, and
+the same deck completed at xtrtol 1 (113 s) and 2 (93 s) with the same
+I_DR, so the rig sets 2.
 Compressing the idle stretches of the test frames cut the time points by a
 quarter but not the CPU time, since an idle step costs a fraction of an
 edge step, and it moved the check frame's offset from 16.5 to 2.7 nA, so it

@@ -307,3 +307,134 @@ at the top of this file, schematic unless the column says extracted.
        stretch row mirror_spread (30 samples at tt, within 1 %). Both exist and are met: 0.006 % at worst, and a 3-sigma spread of 0.83 %.
        The datasheet states the pixel-mode accuracy after calibration with
        that spread (section 9).
+
+4. Cases of the review of the signed-off column and of the plan beyond it
+=========================================================================
+
+The cases below came from a review of the column as signed off (its
+netlists, model, benches and a clean-clone CI run, and runs outside CI at
+levels and crossings that CI does not use) and from a review of the plan
+beyond the specification. Figures in the last column are from the recorded
+CI run named in the README unless the row names another run. D1, D2 and D5
+concern the conversion mode, which is not built, so their tests do not
+exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run, and its state
+   * - E1
+     - high
+     - On a fresh clone ``make column`` stopped at once, because the drawn
+       memory pair that every whole-column run simulates was not built.
+     - The column and crossings targets depend on the layout.
+     - tests/test_makefile.py checks that ``make -n column`` and ``make -n
+       crossings`` in a tree with no build folder draw the pair before the
+       runs. It exists and passes. The main job was run from a clean clone
+       (closing record of the CI run).
+   * - E2
+     - high
+     - After the 0, 1 and 9 uA calibration the transistors left 0.18 to
+       0.28 % FS of error over nine ITEST levels, against a model figure of
+       0.005 to 0.017 % FS, because the memory and integrator transfers
+       were fitted through three currents.
+     - The memory pair and the integrator are characterised through seven
+       stored currents with cubic fits, and ``make linearity`` records the
+       transistors.
+     - doc/linearity.rst (column_test at nine levels, three corners) and the
+       model bench's linearity_record_pct and linearity_ratio. The model
+       reaches two thirds of the record at tt and ss_cold and misses it at
+       ff_hot (datasheet 4.5, signoff/pending).
+   * - E3
+     - medium
+     - column_flag at ff, 3.6 V, -20 C and 200 nA stopped with "timestep too
+       small" at the IBTS pin, a high-impedance diode node kicked by the
+       threshold steering.
+     - A 10 x 10 um cap_cmim from the IBTS diode to VDD inside the
+       integrator (design notes 6.3).
+     - ``make crossings`` runs column_flag at 30 pA, 300 pA, 2 nA, 50 nA,
+       200 nA and 500 nA at every crossing (doc/crossings.rst).
+   * - E4
+     - medium
+     - I_DR at 500 nA was 6.96 uA at ss, 3.0 V, 85 C and 11.99 uA at ff,
+       3.6 V, -20 C, because the fixed VRST left I_R spanning 8.06 to
+       13.0 uA.
+     - VRST from the cell vrstref, a ten-fold replica of the readout and a
+       select copy at 1 uA, with a slowed reset release (cell rstslew) and a
+       2/0.4 um reset transistor (design notes 8).
+     - full_scale_corners at every corner in CI and at every crossing in
+       doc/crossings.rst. Rows vrstref_pm, vrstref_settle and
+       vrstref_startup at every corner.
+   * - E5
+     - high
+     - CI took 218 CPU-min on the slower machine class (109 to 114 CPU-min
+       on the faster one), near the 120 minutes of a 2-core machine before
+       any block is drawn.
+     - KLU, a truncation tolerance of 3 and only the measured nodes saved in
+       the whole-column runs, longer steps between edges in the comparator
+       and memory pattern benches, KLU in the multi-pixel benches (design
+       notes 1.11). The short offset deck was not built, because the judged
+       frame must follow a full-scale frame and its sample 1 and idle
+       stretches cost little.
+     - doc/cpu_time.rst, with the CPU time before and after on one machine
+       and the simulated whole-column time of the run.
+   * - E6
+     - low
+     - The model's offset and pedestal spreads sat below the samples'.
+     - The model's and the samples' spreads are stated side by side.
+     - Datasheet 4.5. The missing contributors are not in the model yet
+       (signoff/pending).
+   * - E7
+     - low
+     - The conveyor's Z copy gives the uncalibrated column a gain spread
+       that no document stated.
+     - A conveyor gain bench under 30 samples at tt.
+     - Stretch row cci_gain_spread on cci_gain, stated in the datasheet as
+       the uncalibrated gain spread. It exists, and its 3-sigma band of
+       -5.5 to +5.3 % lies outside the 5 % it is held to.
+   * - E8
+     - low
+     - input_excursion was listed as out of reach without the records of
+       its attempts.
+     - The row names its three attempts' records (doc/attempts).
+     - ``signoff run`` notes the row as unmet and recorded as out of reach.
+       ``signoff run --release`` was not run.
+   * - D1
+     - high
+     - A fine phase that only sinks from INA cannot turn the comparator
+       from below, so codes read high by up to 14 LSB.
+     - Fine phase in both directions with a 6-bit count.
+     - Conversion bench at 0.5, 5 and 9.5 uA. Not built.
+   * - D2
+     - high
+     - A steering switch dumping to VDD returns its node charge at each
+       turn-on, about 3.7 LSB at 5 uA.
+     - Dump node held within 20 mV of INA by a follower.
+     - Conversion bench and the model's INL. Not built.
+   * - D3
+     - high
+     - The drawn blocks and the conversion mode add about 40 CPU-min to a
+       CI already past 30 minutes on the slower class.
+     - As E5, and one extracted column_flag run timed before every
+       whole-column run moves to the extracted blocks.
+     - doc/cpu_time.rst. The extracted timing run waits for the drawn
+       blocks.
+   * - D4
+     - medium
+     - vrstref at 10 uA of replica current and the conversion's DAC and
+       latches would take power_margin past 0.63 mW.
+     - Replica at 1 uA, the integrator core asleep outside its windows
+       (integrator_wake row), ICR only in the coarse phase.
+     - power_margin in a pixel frame at tt with vrstref counted whole. The
+       conversion frame is not built.
+   * - D5
+     - medium
+     - 2/8 um DAC units give a coarse-to-fine ratio spread of about 1.75 %,
+       past the 1.56 % that a DNL of 0.5 LSB allows.
+     - Units of at least 60 um2, common-centroid, judged on the drawn DAC.
+     - Locked row dac_ratio. Not built.
