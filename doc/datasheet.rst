@@ -211,7 +211,7 @@ test.
 =============================
 
 Every figure in this section comes from one run of .ci/run in a clean clone
-of commit 099197c. The view of each figure is given with it: whole-column
+of commit 4694fb4, except section 4.5, which names its runs. The view of each figure is given with it: whole-column
 figures are transient runs of the complete column with the sequencer in
 d_cosim, with the memory pair simulated from its capacitance extraction
 and every other block from its schematic (marked extracted pair). Block
@@ -239,17 +239,17 @@ The following table gives the whole-column figures.
      - correct
      - correct at every corner
      - extracted pair
-   * - Weakest linear pixel (I_DR at IBTL: 550, 520, 600 pA)
+   * - Weakest linear pixel (I_DR at IBTL: 490, 450, 550 pA)
      - correct, slope V_OD at least 54 mV (own)
-     - correct, 76.5 mV (ss_cold)
+     - correct, 76.3 mV (ss_cold)
      - extracted pair
    * - Power per column, pixel frame
      - at most 0.7 mW at tt (0.63 mW own)
-     - 0.608 mW (tt, 10 pA), 0.524 to 0.666 mW over the corners
+     - 0.385 mW (tt, 10 pA), vrstref and vlogref counted whole
      - extracted pair
    * - I_DR at 500 nA
      - 8 to 12 uA
-     - 9.00 uA (ff_hot), 9.22 uA at tt
+     - 9.31 uA (ss_cold), 9.42 uA at tt, 9.54 uA at ff_hot
      - extracted pair
    * - Test-mode readout error, ITEST of 1 and 9 uA, uncalibrated
      - at most 5 % FS
@@ -257,23 +257,23 @@ The following table gives the whole-column figures.
      - extracted pair
    * - Column offset after delta-reset, mean and 3 sigma of 30 samples at tt
      - within 200 nA
-     - 29.2 nA
+     - 23.5 nA
      - extracted pair
    * - Memory-S check frame, I_DR at 10 uA, 30 samples at tt
      - within 200 nA (own)
-     - 28.2 nA
+     - 22.4 nA
      - extracted pair
    * - Photodiode against VRST at the end of reset
      - at most 10 mV (own)
-     - 6.3 mV (ss_cold, 500 nA)
+     - 3.3 mV (ss_cold, 500 nA)
      - extracted pair
    * - Integrator inputs from VCMI inside the windows
      - at most 20 mV (own)
-     - 43.9 mV (ff_hot, 10 pA), unmet
+     - 47.0 mV (ff_hot, 10 pA), unmet, out of reach
      - extracted pair
    * - Test frame after a 500 nA pixel frame, and the reverse
      - flag kept, at most 5 % FS (own)
-     - kept, 0.06 % FS
+     - kept, 0.055 % FS
      - extracted pair
 
 4.2 Blocks
@@ -291,11 +291,11 @@ The following table gives the block figures.
      - View
    * - Memory error at 10 uA, 1 us phases, each memory, five corners
      - at most 100 nA
-     - 25.7 nA (sf_hot)
+     - 21.1 nA (ss_cold)
      - extracted
    * - Memory pattern of five currents, 0 to 10 uA
      - at most 100 nA
-     - 25.3 nA (ss_cold)
+     - 25.1 nA (ss_cold)
      - extracted
    * - Column bus from VY, 0 to 10 uA
      - at most 30 mV
@@ -315,15 +315,15 @@ The following table gives the block figures.
      - schematic
    * - Integrator common-mode phase margin, same states
      - at least 45 deg
-     - 68.4 deg (ff_hot)
+     - 70.3 deg (ff_hot)
      - schematic
    * - Integrator start-up, output common mode within 50 mV
      - at most 10 us
-     - 1.08 us (ff_hot)
+     - 2.02 us (ss_cold)
      - schematic
    * - Slope comparison error, two single-sided windows
      - at most 10 mV (own)
-     - 7.5 mV (ss_cold)
+     - 7.7 mV (ss_cold)
      - schematic
    * - Comparator offset, mean and 3 sigma of 30 samples at tt
      - within 8 mV (own)
@@ -331,15 +331,35 @@ The following table gives the block figures.
      - schematic
    * - Smallest decade step of I_DR from 5 to 500 nA
      - at least 0.2 uA (own)
-     - 0.98 uA (ss_cold)
+     - 0.92 uA (ss_cold)
      - schematic
    * - Linear-log knee
      - 0.5 to 2 nA (own)
-     - 0.97 (ss_cold) to 1.10 nA
+     - 0.96 (ss_cold) to 1.23 nA (ff_hot)
      - schematic
    * - Test-mirror gain error at 10 uA, and its 3-sigma spread at tt
      - within 1 % (own)
-     - 0.006 %, spread 0.83 %
+     - 0.006 %, spread 0.84 %
+     - schematic
+   * - VRST reference loop phase margin, a pixel in reset on the line
+     - at least 45 deg (own)
+     - 57.9 deg (ss_cold)
+     - schematic
+   * - VRST line 1 us after a reset release, against its level 3 us after
+     - within 10 mV (own)
+     - 0.013 mV (ss_cold, 10 pA)
+     - schematic
+   * - VRST start-up after the supply ramp
+     - at most 10 us (own)
+     - 0.58 us (ss_cold)
+     - schematic
+   * - Integrator core wake-up, output common mode and VCMI settled
+     - within the 1.2 us lead (own)
+     - 0.44 us (ss_cold)
+     - schematic
+   * - Conveyor Z-copy gain, mean and 3 sigma of 30 samples at tt
+     - within 5 % (stretch)
+     - -4.10 to +3.35 %
      - schematic
 
 4.3 Model
@@ -358,19 +378,19 @@ every corner and the agreement at tt, as the specification states.
      - View
    * - Linearity after calibration, ITEST 0 to 10 uA, 3-sigma offset included
      - at most 1 % FS
-     - 0.017 % FS (ff_hot)
+     - 0.41 % FS (ff_hot), record 0.243 % FS (section 4.5)
      - model
    * - Model against transistors on I_DR, 100 pA and 5 nA at tt
      - at most 3 % FS
-     - 0.19 % FS (5 nA, 7.043 against 7.062 uA)
+     - 0.48 % FS (5 nA, 7.514 against 7.466 uA)
      - model, extracted pair
    * - Intrascene dynamic range
      - at least 90 dB (stretch)
-     - 104.1 dB (ff_hot)
+     - 104.8 dB (ff_hot)
      - model, noise estimate
    * - Uncalibrated square-law error of the pixel
      - stated
-     - 3.6 % (tt), 5.8 % (ss_cold), 0.20 % (ff_hot)
+     - 3.3 % (tt), 5.3 % (ss_cold), 2.8 % (ff_hot)
      - model
 
 4.4 Sequencer
@@ -407,8 +427,8 @@ The following table gives the figures of the logic.
      - 0.13 ns (fast)
      - routed, flow's SPEF
 
-The routed sequencer holds 616 cells (33 registers) and 6537 um2 of cell
-area on a die of 178.5 by 178.5 um (flow/results.txt).
+The routed sequencer holds 628 cells (34 registers) and 6666 um2 of cell
+area on a die of 180.4 by 180.4 um (flow/results.txt).
 
 4.5 Linearity and spreads
 -------------------------
@@ -418,10 +438,8 @@ column on transistors beside the model's. The transistor figures come from
 one run of ``make linearity`` at commit f4e956a (column_test at nine ITEST
 levels from 0 to 10 uA, calibrated at 0, 1 and 9 uA by model/calibrate.py,
 integrator reading, memory pair extracted and rest schematic), recorded in
-doc/linearity.rst. The model figures come from single runs of ``signoff sim
-signoff/biolinlog.toml model --corner C --samples 0`` on the commit that
-updates this table, with memory D read 2.1 us after its write (design
-notes 7.10). The model bench prints the record and the ratio as
+doc/linearity.rst. The model figures come from the model bench in the CI run on 4694fb4, with
+memory D read 2.1 us after its write (design notes 7.10). The model bench prints the record and the ratio as
 linearity_record_pct and linearity_ratio.
 
 .. list-table::
@@ -457,26 +475,36 @@ from the transistor samples and from the model's Pelgrom estimate.
      - Transistor samples
      - Model
    * - Column offset after delta-reset, 3 sigma about the mean
-     - about 11 nA (column_test, 30 samples, extracted pair)
+     - 7.0 nA about a mean of 16.5 nA (column_test, 30 samples, extracted
+       pair, CI run on 4694fb4)
      - 3.4 nA (fine switches of S and D)
    * - Pedestal, sigma
-     - 5.6 nA (pixel_pedestal, 30 samples, schematic)
+     - 12 nA about a mean of 0.203 uA (pixel_pedestal, 30 samples,
+       schematic, CI run on 4694fb4)
      - 2.3 nA (reset and readout transistors)
    * - Uncalibrated gain of the conveyor's Z copy, 0 to 10 uA
-     - mean -0.11 %, sigma 1.80 %, mean less and plus 3 sigma -5.49 to
-       +5.28 % (cci_gain, 30 samples, schematic)
+     - mean -0.38 %, sigma 1.24 %, mean less and plus 3 sigma -4.10 to
+       +3.35 % (cci_gain, 30 samples, schematic, CI run on 4694fb4)
      - not modelled
 
 The model's spreads stay below the samples'. The memory pair alone gives
 a sigma of 1.7 nA in a short memory transient, against the model's
 1.2 nA, and the rest of the offset spread comes from blocks outside the
-pair (design notes 7.11). The conveyor's gain spread is removed by the
-ITEST calibration, but it exceeds the 5 % band of the uncalibrated
-test-mode readout in about one column in 200, so that row holds only for
-the typical column.
+pair (design notes 7.11), which the model does not hold yet. The
+conveyor's gain spread is the uncalibrated gain spread of the column. The
+ITEST calibration removes it, and its 3-sigma band lies inside the 5 % of
+the uncalibrated test-mode readout.
 
 5. Transfer and the flag near the knee
 ======================================
+
+Figure 1 is regenerated from the CI run on 4694fb4. The tables and figures
+of sections 5 to 8 (flag band, pedestal, VY pin current, noise) are those
+of the CI run on 099197c, before VRST came from vrstref and before the
+integrator's core slept outside its windows, and were not regenerated for
+this column. Section 4 and the README give the present figures of the rows
+that they share (knee, pedestal, power), and the noise estimate of the
+model bench in the run on 4694fb4 is 15.2 to 16.3 nA.
 
 Figure 1 gives I_DR against photocurrent at the three corners, with the
 whole-column runs as points and the model as lines. The linear range rises
@@ -486,7 +514,7 @@ the log range spans about the top 2.8 uA of the output, with decade steps of
 
 .. figure:: plots/transfer.png
 
-   Figure 1. I_DR against photocurrent (CI run on 099197c). Points: whole
+   Figure 1. I_DR against photocurrent (CI run on 4694fb4). Points: whole
    column, schematic with the memory pair extracted. Lines: model.
 
 In transistor simulation a dark photodiode node receives about 5 pA, the
@@ -656,16 +684,17 @@ The following table gives the calibration figures.
      - View
    * - Linearity after calibration, ITEST 0 to 10 uA, with the 3-sigma
        column offset of either sign
-     - 0.109 (tt), 0.144 (ss_cold), 0.081 % FS (ff_hot)
+     - 0.367 (tt), 0.334 (ss_cold), 0.411 % FS (ff_hot); transistor record
+       0.147, 0.075 and 0.243 % FS (section 4.5)
      - model
    * - Test-mirror gain error at 10 uA
      - 0.006 % at worst
      - schematic
    * - Test-mirror gain spread, 3 sigma of 30 samples at tt
-     - 0.83 %
+     - 0.84 %
      - schematic
    * - Pixel-mode accuracy after calibration at full scale
-     - 0.85 % of 10 uA (3 sigma)
+     - 1.25 % of 10 uA (3 sigma)
      - mirror spread and model linearity
 
 A pixel reading does not pass through the test mirror, so the mirror's own
@@ -673,7 +702,7 @@ gain error stays in every calibrated pixel reading. The pixel-mode
 accuracy above is the mirror's 3-sigma spread at full scale added to the
 linearity after calibration. The pixel's own square-law response is not
 calibrated either: the readout transistor departs from proportionality by
-up to 3.6 % (tt), 5.8 % (ss_cold) and 0.20 % (ff_hot) between 20 pA and the
+up to 3.3 % (tt), 5.3 % (ss_cold) and 2.8 % (ff_hot) between 20 pA and the
 IBTL crossing (model), and this is stated apart from the column's
 calibrated accuracy.
 
@@ -698,7 +727,7 @@ every hold state are in section 4.2.
 
 .. figure:: plots/integrator_loop.png
 
-   Figure 3. Integrator differential loop gain (CI run on 099197c),
+   Figure 3. Integrator differential loop gain (CI run on 4694fb4),
    schematic.
 
 11. Layout of the memory pair
@@ -709,7 +738,7 @@ The coarse PMOS units of S and D are interdigitated common-centroid with
 dummies at both ends, and the fine NMOS units likewise, so that injection
 and feedthrough match between the two memories. The layout is DRC-clean
 and matches its schematic in netgen LVS (signoff/srmem_pair.toml, SIGNOFF
-PASS in the CI run on 099197c), and every bench that holds the pair
+PASS in the CI run on 4694fb4), and every bench that holds the pair
 simulates its capacitance extraction.
 
 .. figure:: srmem_pair_layout.png

@@ -13,9 +13,11 @@ a reading of the plan alone. Each finding below was shown with a failing
 case. The table gives the case, its severity, the fix taken into the
 design, and the test or run that covers it. The last column says whether
 that test exists in the project now and what it showed. Figures in that
-column are from the recorded run of .ci/run on commit 099197c, with the
-memory pair extracted from its layout in every bench that holds it and
-every other block from its schematic.
+column of sections 1 to 3 are from the run of .ci/run on commit 099197c,
+and those of section 4 from the run on commit 4694fb4, with the memory
+pair extracted from its layout in every bench that holds it and every
+other block from its schematic. The tests of sections 1 to 3 still run in
+CI, and their present figures are in the README and the datasheet.
 
 1. Findings of the first review
 ===============================
@@ -315,7 +317,7 @@ The cases below came from a review of the column as signed off (its
 netlists, model, benches and a clean-clone CI run, and runs outside CI at
 levels and crossings that CI does not use) and from a review of the plan
 beyond the specification. Figures in the last column are from the recorded
-CI run named in the README unless the row names another run. D1, D2 and D5
+CI run on commit 4694fb4 unless the row names another run. D1, D2 and D5
 concern the conversion mode, which is not built, so their tests do not
 exist yet.
 
@@ -395,8 +397,8 @@ exist yet.
        that no document stated.
      - A conveyor gain bench under 30 samples at tt.
      - Stretch row cci_gain_spread on cci_gain, stated in the datasheet as
-       the uncalibrated gain spread. It exists, and its 3-sigma band of
-       -5.5 to +5.3 % lies outside the 5 % it is held to.
+       the uncalibrated gain spread. It exists and is met: mean and 3 sigma
+       -4.10 to +3.35 %, within 5 %.
    * - E8
      - low
      - input_excursion was listed as out of reach without the records of

@@ -29,54 +29,66 @@ each window, so it is on for 6.7 us of every 25.3 us frame.
 ## Results
 
 The table gives the main figures of the column. They come from one run of
-`.ci/run` in a clean clone of commit 099197c (`signoff run` on
+`.ci/run` in a clean clone of commit 4694fb4 (`signoff run` on
 `signoff/biolinlog.toml`, corners tt, ss_cold and ff_hot, and on
 `signoff/srmem_pair.toml`, which adds sf_hot and fs_cold). The memory pair is
 drawn, and every row that simulates it uses its capacitance extraction
 (marked extracted). Every other block is simulated from its schematic. The
 whole-column figures come from transient runs of the complete column with
-the SystemVerilog sequencer in d_cosim. The model rows come from the Python
-model, fitted in the same run to block simulations at each corner, and its
-noise is an estimate from .noise. The datasheet (`doc/datasheet.rst`) gives
-every figure with its conditions.
+the SystemVerilog sequencer in d_cosim, VRST from the vrstref replica and
+the integrator's core asleep outside its windows. The model rows come from
+the Python model, fitted in the same run to block simulations at each
+corner, and its noise is an estimate from .noise. The datasheet
+(`doc/datasheet.rst`) gives every figure with its conditions.
 
 | Figure | Limit | Worst figure (where) | View | State |
 |---|---|---|---|---|
 | Mode flag at 10 pA, 100 pA, 5 nA, 500 nA | correct | correct at every corner | extracted pair | met |
-| Power per column at tt | at most 0.7 mW, project row 0.63 mW | 0.608 mW (10 pA) | extracted pair | met |
-| Delta-reset output at 500 nA | 8 to 12 uA | 9.00 uA (ff_hot), 9.22 uA at tt | extracted pair | met |
+| Power per column at tt, vrstref and vlogref counted | at most 0.7 mW, project row 0.63 mW | 0.385 mW (10 pA) | extracted pair | met |
+| Delta-reset output at 500 nA | 8 to 12 uA | 9.31 uA (ss_cold), 9.42 uA at tt | extracted pair | met |
 | Test-mode readout error, ITEST 1 and 9 uA | at most 5 % FS | 0.19 % FS (ss_cold, 9 uA) | extracted pair | met |
-| Column offset, mean and 3-sigma of 30 samples at tt | within 200 nA | 29.2 nA | extracted pair | met |
-| Memory-S check frame at 10 uA, 30 samples at tt | within 200 nA | 28.2 nA | extracted pair | met |
-| Memory error at 10 uA, 1 us phases | at most 100 nA | 25.7 nA (sf_hot) | extracted | met |
-| Memory pattern of five currents | at most 100 nA | 25.3 nA (ss_cold) | extracted | met |
+| Column offset, mean and 3-sigma of 30 samples at tt | within 200 nA | 23.5 nA | extracted pair | met |
+| Memory-S check frame at 10 uA, 30 samples at tt | within 200 nA | 22.4 nA | extracted pair | met |
+| Memory error at 10 uA, 1 us phases | at most 100 nA | 21.1 nA (ss_cold) | extracted | met |
+| Memory pattern of five currents | at most 100 nA | 25.1 nA (ss_cold) | extracted | met |
 | Drawn memory pair: DRC, LVS | clean, match | 0 errors, match | layout | met |
+| Photodiode against VRST at the end of reset | at most 10 mV | 3.3 mV (ss_cold, 500 nA) | extracted pair | met |
+| VRST reference loop phase margin | at least 45 deg | 57.9 deg (ss_cold) | schematic | met |
+| VRST line 1 us after a reset release | within 10 mV | 0.013 mV | schematic | met |
+| VRST start-up after the supply ramp | at most 10 us | 0.58 us (ss_cold) | schematic | met |
 | Column-bus voltage from VY, 0 to 10 uA | at most 30 mV | 3.3 mV (ff_hot) | schematic | met |
 | CCI overshoot for a 10 % bus step | at most 20 % | 10.1 % (ff_hot, 1 uA) | schematic | met |
 | CCI start-up after the supply ramp | at most 10 us | 4.1 us (ff_hot, no bus current) | schematic | met |
+| Conveyor gain spread, 3 sigma of 30 samples at tt (stretch) | within 5 % | -4.10 to +3.35 % | schematic | met |
 | Integrator differential phase margin, free and both hold states | at least 55 deg | 70.4 deg (ss_cold) | schematic | met |
-| Integrator common-mode phase margin, same states | at least 45 deg | 68.4 deg (ff_hot) | schematic | met |
-| Integrator start-up | at most 10 us | 1.08 us (ff_hot) | schematic | met |
-| Slope comparison error of the integrator | at most 10 mV | 7.5 mV (ss_cold) | schematic | met |
+| Integrator common-mode phase margin, same states | at least 45 deg | 70.3 deg (ff_hot) | schematic | met |
+| Integrator start-up | at most 10 us | 2.02 us (ss_cold) | schematic | met |
+| Integrator core wake-up before the window | at most 1.2 us | 0.44 us (ss_cold) | schematic | met |
+| Slope comparison error of the integrator | at most 10 mV | 7.7 mV (ss_cold) | schematic | met |
 | Comparator offset, 3-sigma of 30 samples at tt | within 8 mV | 7.24 mV | schematic | met |
-| Smallest decade step of the log range | at least 0.2 uA | 0.98 uA (ss_cold) | schematic | met |
-| Linear-log knee | 0.5 to 2 nA | 0.97 to 1.10 nA | schematic | met |
-| Reset-release pedestal (dark I_DR) | at most 0.5 uA | 0.31 uA (ff_hot), 3-sigma band 0.21 to 0.25 uA at tt | schematic | met |
-| Weakest linear pixel (I_DR at IBTL) flagged linear, slope margin | correct, at least 54 mV | correct, 76.5 mV (ss_cold, 520 pA) | extracted pair | met |
+| Smallest decade step of the log range | at least 0.2 uA | 0.92 uA (ss_cold) | schematic | met |
+| Linear-log knee | 0.5 to 2 nA | 0.96 to 1.23 nA | schematic | met |
+| Reset-release pedestal (dark I_DR) | at most 0.5 uA | 0.27 uA (ff_hot), 3-sigma band 0.17 to 0.24 uA at tt | schematic | met |
+| Weakest linear pixel (I_DR at IBTL) flagged linear, slope margin | correct, at least 54 mV | correct, 76.3 mV (ss_cold, 450 pA) | extracted pair | met |
 | Production flag test and memory-S check flag | correct | correct at every corner | extracted pair | met |
-| Test-mirror gain error, and its 3-sigma spread at tt | within 1 % | 0.006 %, spread 0.83 % | schematic | met |
-| Linearity after calibration, ITEST 0 to 10 uA | at most 1 % FS | 0.017 % FS (ff_hot) | model | met |
-| Model against transistors on I_DR at tt, 100 pA and 5 nA | at most 3 % FS | 0.19 % FS (5 nA) | model and extracted pair | met |
-| Intrascene dynamic range (stretch) | at least 90 dB | 104.1 dB (ff_hot) | model, noise estimate | met |
+| Test-mirror gain error, and its 3-sigma spread at tt | within 1 % | 0.006 %, spread 0.84 % | schematic | met |
+| Linearity after calibration, ITEST 0 to 10 uA | at most 1 % FS | 0.41 % FS (ff_hot) | model | met |
+| Model against transistors on I_DR at tt, 100 pA and 5 nA | at most 3 % FS | 0.48 % FS (5 nA) | model and extracted pair | met |
+| Intrascene dynamic range (stretch) | at least 90 dB | 104.8 dB (ff_hot) | model, noise estimate | met |
 | Sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL (Icarus) | met |
 | Sequencer routing violations, setup and hold slack at slow and fast with 5 % derate | 0, at least 0 ns | 0, 49.5 ns, 0.13 ns | routed (OpenROAD) | met |
-| Integrator inputs from VCMI inside the windows | at most 20 mV | 43.9 mV (ff_hot, 10 pA) | extracted pair | missed, out of reach |
+| Integrator inputs from VCMI inside the windows | at most 20 mV | 47.0 mV (ff_hot, 10 pA) | extracted pair | missed, out of reach |
 
-Every open item and its reason is in `signoff/pending`, which CI prints,
-among them two misses at the corner crossings (`make crossings`, recorded in
-`doc/crossings.rst`). Four planted faults (two in circuits, two in the
-sequencer) are caught. The CI run took 18.5 min of wall time and
-120.9 CPU-min in all (`doc/cpu_time.rst`).
+The transistor linearity record (`make linearity`, doc/linearity.rst) gives
+0.147, 0.075 and 0.243 % FS after calibration at tt, ss_cold and ff_hot, and
+the model's figure above is 1.7 to 4.5 times that, so the model overstates
+the error. Every open item and its reason is in `signoff/pending`, which CI
+prints, among them the misses at the corner crossings (`make crossings`,
+recorded in `doc/crossings.rst`), the model's spreads, and the CPU time of
+CI, which was not cut by the third that was aimed at. Four planted faults
+(two in circuits, two in the sequencer) are caught. The CI run took
+19.1 min of wall time and 119.7 CPU-min in all on an 8-core machine
+(`doc/cpu_time.rst`).
 
 ## Use
 
@@ -92,8 +104,9 @@ DRC, LVS and extraction), and the IHP SG13G2 PDK under `$PDK_ROOT`. Python packa
 `requirements.txt`.
 
 Main job, a whole-column pixel frame at tt for 10 pA, 100 pA, 5 nA and
-500 nA. It prints a line for each light level as its run finishes (flag,
-I_DR, power), and exits non-zero only if a run did not complete:
+500 nA. It builds the sequencer and the drawn memory pair first, prints a
+line for each light level as its run finishes (flag, I_DR, power), and
+exits non-zero only if a run did not complete:
 
     make column
 
@@ -106,8 +119,11 @@ ITEST of 0, 1 and 9 uA turn into its lookup table with
 `python3 model/calibrate.py READINGS TABLE` (formats in the script's
 docstring and in the datasheet).
 The drawn memory pair is written to `build/gds/srmem_pair.gds` by
-`make layout`, and `make crossings` runs each block's shortest bench at the
-corner crossings outside CI and rewrites `doc/crossings.rst`.
+`make layout`. Two longer sweeps run outside CI: `make crossings` runs each
+block's shortest bench, and column_flag at six light levels, at the corner
+crossings and rewrites `doc/crossings.rst`, and `make linearity` runs
+column_test at nine ITEST levels at three corners, calibrates them and
+rewrites `doc/linearity.rst`.
 
 Tests (builds the sequencer from source and runs the project's own tests):
 
