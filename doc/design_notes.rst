@@ -136,6 +136,15 @@ quarter but not the CPU time, since an idle step costs a fraction of an
 edge step, and it moved the check frame's offset from 16.5 to 2.7 nA, so it
 was dropped. Runs outside CI, schematic with the pair extracted.
 
+1.12 Solver of the multi-pixel benches
+--------------------------------------
+With a VRST reference for each of its fifteen pixels, pixel_transfer took
+1032 CPU-s at ss_cold against 60 s at tt. 149 of the first 174 s went to
+matrix factorisation, 68 ms each, because the default solver's pivot order
+had turned poor for the 6225 equations at that corner. On KLU the same run
+took 75 s with the same figures to the last digit printed, so pixel_transfer
+and pixel_log now set KLU (single runs outside CI, schematic).
+
 2. Pixel and flag thresholds
 ============================
 
