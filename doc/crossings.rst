@@ -2,7 +2,7 @@ Corner crossings
 ================
 
 This file is written by ``make crossings`` (scripts/crossings.py) and is
-not edited by hand. It was made at commit 93e84bc on 2026-12-23. Each block's shortest
+not edited by hand. It was made at commit 8e3ed8f on 2026-12-23. Each block's shortest
 bench was run once at each crossing below, outside CI, and every figure and
 row verdict that signoff printed is kept here, misses included. The rows are
 judged against the specification's limits. ``signoff sim`` judges every row
@@ -182,7 +182,7 @@ Rows:
 
 ::
 
-   vrstref_settle, not measured: settle_mv is 0.051797 against at most 10 mV, so it seems not to be printed in mV; if it is right, give the [[bench]] as_printed = ["settle_mv"]
+   vrstref_settle, met on the schematic: 0.0517967 mV (at most 10) at ss_hot_3v0 iph=500n; 10 values from 8.3093e-05 to 0.051797
    vrstref_startup, met on the schematic: 0.814022 us (at most 10) at ss_hot_3v0 iph=500n; 10 values from 0.40175 to 0.81402
 
 testmirror, testmirror_gain
@@ -419,52 +419,52 @@ Figures:
 
 ::
 
-   ss_hot_3v0 iph=30p: simulated_us=54.001, log_flag=0, flag_ok=1, slope_vod_mv=-18.692, level_vod_mv=-279.12, power_mw=0.33687, vrstref_ua=4.5353, dro_ua=0.38931, reset_error_mv=0.0050333, input_excursion_mv=51.478, vy_pin_ua=3.327, vy_pin_peak_ua=12.917
-   ss_hot_3v0 iph=300p: simulated_us=54.001, log_flag=0, flag_ok=1, slope_vod_mv=13.136, level_vod_mv=-175.09, power_mw=0.33437, vrstref_ua=4.535, dro_ua=1.5345, reset_error_mv=0.0085463, input_excursion_mv=45.821, vy_pin_ua=3.1623, vy_pin_peak_ua=12.918
-   ss_hot_3v0 iph=2n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-12.227, level_vod_mv=303.33, power_mw=0.31869, vrstref_ua=4.5333, dro_ua=6.8187, reset_error_mv=0.030718, input_excursion_mv=33.76, vy_pin_ua=2.2029, vy_pin_peak_ua=12.922
-   ss_hot_3v0 iph=50n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-25.746, level_vod_mv=429.52, power_mw=0.31367, vrstref_ua=4.4853, dro_ua=8.2148, reset_error_mv=0.65303, input_excursion_mv=40.991, vy_pin_ua=1.9091, vy_pin_peak_ua=12.917
-   ss_hot_3v0 iph=200n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-25.799, level_vod_mv=480.52, power_mw=0.31198, vrstref_ua=4.3353, dro_ua=8.7799, reset_error_mv=2.5905, input_excursion_mv=44.061, vy_pin_ua=1.8031, vy_pin_peak_ua=12.92
-   ss_hot_3v0 iph=500n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-25.832, level_vod_mv=512.85, power_mw=0.31074, vrstref_ua=4.0354, dro_ua=9.1391, reset_error_mv=6.4298, input_excursion_mv=46.02, vy_pin_ua=1.7268, vy_pin_peak_ua=12.921
-   ff_cold_3v6 iph=30p: simulated_us=54.001, log_flag=0, flag_ok=1, slope_vod_mv=-10.528, level_vod_mv=-328.75, power_mw=0.43897, vrstref_ua=4.6514, dro_ua=0.51809, reset_error_mv=0.0011817, input_excursion_mv=37.183, vy_pin_ua=3.4778, vy_pin_peak_ua=13.171
-   ff_cold_3v6 iph=300p: simulated_us=54.001, log_flag=0, flag_ok=1, slope_vod_mv=69.495, level_vod_mv=-52.091, power_mw=0.43236, vrstref_ua=4.6511, dro_ua=3.0173, reset_error_mv=0.0018329, input_excursion_mv=37.123, vy_pin_ua=3.1165, vy_pin_peak_ua=13.167
-   ff_cold_3v6 iph=2n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-29.734, level_vod_mv=424.08, power_mw=0.41457, vrstref_ua=4.6494, dro_ua=7.3243, reset_error_mv=0.0059636, input_excursion_mv=36.702, vy_pin_ua=2.2395, vy_pin_peak_ua=13.166
-   ff_cold_3v6 iph=50n: ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.57344e-05, timestep = 2.5e-20: trouble with dparea-instance d.xpix.xd1.d1, run simulation(s) aborted; see build/crossings/column_flag/spec/column_flag/ff_cold_3v6_iph_50n/run.log
-   ff_cold_3v6 iph=200n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-29.482, level_vod_mv=643.25, power_mw=0.40742, vrstref_ua=4.4514, dro_ua=9.2955, reset_error_mv=0.48849, input_excursion_mv=36.402, vy_pin_ua=1.8717, vy_pin_peak_ua=13.159
-   ff_cold_3v6 iph=500n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-29.476, level_vod_mv=686.54, power_mw=0.4059, vrstref_ua=4.1514, dro_ua=9.6839, reset_error_mv=1.2194, input_excursion_mv=36.343, vy_pin_ua=1.7951, vy_pin_peak_ua=13.176
-   ff_hot_3v0 iph=30p: simulated_us=54.001, log_flag=0, flag_ok=1, slope_vod_mv=-22.495, level_vod_mv=-333.19, power_mw=0.34315, vrstref_ua=4.5695, dro_ua=0.46623, reset_error_mv=0.002675, input_excursion_mv=47.988, vy_pin_ua=3.3648, vy_pin_peak_ua=13.016
-   ff_hot_3v0 iph=300p: simulated_us=54.001, log_flag=0, flag_ok=1, slope_vod_mv=27.642, level_vod_mv=-165.9, power_mw=0.33996, vrstref_ua=4.5693, dro_ua=1.9786, reset_error_mv=0.0041775, input_excursion_mv=41.315, vy_pin_ua=3.1505, vy_pin_peak_ua=13.016
-   ff_hot_3v0 iph=2n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-30.6, level_vod_mv=363.9, power_mw=0.3245, vrstref_ua=4.5675, dro_ua=6.7811, reset_error_mv=0.013485, input_excursion_mv=30.928, vy_pin_ua=2.2249, vy_pin_peak_ua=13.015
-   ff_hot_3v0 iph=50n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-31.306, level_vod_mv=530.61, power_mw=0.31988, vrstref_ua=4.5195, dro_ua=8.2894, reset_error_mv=0.2772, input_excursion_mv=38.189, vy_pin_ua=1.9418, vy_pin_peak_ua=13.016
-   ff_hot_3v0 iph=200n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-31.234, level_vod_mv=597.06, power_mw=0.3182, vrstref_ua=4.3695, dro_ua=8.8902, reset_error_mv=1.1009, input_excursion_mv=41.128, vy_pin_ua=1.8342, vy_pin_peak_ua=13.016
-   ff_hot_3v0 iph=500n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-31.198, level_vod_mv=639.85, power_mw=0.3168, vrstref_ua=4.0696, dro_ua=9.2763, reset_error_mv=2.746, input_excursion_mv=43.19, vy_pin_ua=1.7525, vy_pin_peak_ua=13.015
-   ss_cold_bcs iph=30p: simulated_us=54.001, log_flag=0, flag_ok=1, slope_vod_mv=-7.4731, level_vod_mv=-342.7, power_mw=0.34301, vrstref_ua=4.5576, dro_ua=0.39682, reset_error_mv=0.0024532, input_excursion_mv=39.324, vy_pin_ua=3.3722, vy_pin_peak_ua=12.958
-   ss_cold_bcs iph=300p: simulated_us=54.001, log_flag=0, flag_ok=1, slope_vod_mv=57.003, level_vod_mv=-116.13, power_mw=0.33852, vrstref_ua=4.5573, dro_ua=2.4347, reset_error_mv=0.0042676, input_excursion_mv=31.746, vy_pin_ua=3.0784, vy_pin_peak_ua=12.957
-   ss_cold_bcs iph=2n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-31.318, level_vod_mv=400.42, power_mw=0.32312, vrstref_ua=4.5556, dro_ua=7.0901, reset_error_mv=0.015506, input_excursion_mv=30.102, vy_pin_ua=2.1563, vy_pin_peak_ua=12.958
-   ss_cold_bcs iph=50n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-31.378, level_vod_mv=545.9, power_mw=0.31918, vrstref_ua=4.5076, dro_ua=8.3967, reset_error_mv=0.33137, input_excursion_mv=30.58, vy_pin_ua=1.912, vy_pin_peak_ua=12.958
-   ss_cold_bcs iph=200n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-31.418, level_vod_mv=606.45, power_mw=0.31734, vrstref_ua=4.3576, dro_ua=8.9408, reset_error_mv=1.3177, input_excursion_mv=32.872, vy_pin_ua=1.803, vy_pin_peak_ua=12.954
-   ss_cold_bcs iph=500n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-31.467, level_vod_mv=647.13, power_mw=0.31627, vrstref_ua=4.0576, dro_ua=9.3066, reset_error_mv=3.287, input_excursion_mv=34.442, vy_pin_ua=1.7331, vy_pin_peak_ua=12.955
-   ff_hot_wcs iph=30p: simulated_us=54.001, log_flag=0, flag_ok=1, slope_vod_mv=-19.505, level_vod_mv=-268.6, power_mw=0.4268, vrstref_ua=4.6203, dro_ua=0.49769, reset_error_mv=0.0016696, input_excursion_mv=46.03, vy_pin_ua=3.4384, vy_pin_peak_ua=13.113
-   ff_hot_wcs iph=300p: simulated_us=54.001, log_flag=0, flag_ok=1, slope_vod_mv=22.004, level_vod_mv=-133.29, power_mw=0.42284, vrstref_ua=4.62, dro_ua=1.9932, reset_error_mv=0.002574, input_excursion_mv=40.042, vy_pin_ua=3.2221, vy_pin_peak_ua=13.113
-   ff_hot_wcs iph=2n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-22.835, level_vod_mv=320.62, power_mw=0.40373, vrstref_ua=4.6183, dro_ua=7.0255, reset_error_mv=0.0083223, input_excursion_mv=40.251, vy_pin_ua=2.2662, vy_pin_peak_ua=13.113
-   ff_hot_wcs iph=50n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-24.346, level_vod_mv=457.54, power_mw=0.39796, vrstref_ua=4.5703, dro_ua=8.5441, reset_error_mv=0.17134, input_excursion_mv=40.996, vy_pin_ua=1.9763, vy_pin_peak_ua=13.112
-   ff_hot_wcs iph=200n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-24.333, level_vod_mv=512.24, power_mw=0.39577, vrstref_ua=4.4203, dro_ua=9.1507, reset_error_mv=0.6807, input_excursion_mv=41.055, vy_pin_ua=1.864, vy_pin_peak_ua=13.113
-   ff_hot_wcs iph=500n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-24.346, level_vod_mv=547.75, power_mw=0.39433, vrstref_ua=4.1203, dro_ua=9.5449, reset_error_mv=1.6989, input_excursion_mv=41.934, vy_pin_ua=1.7893, vy_pin_peak_ua=13.113
+   ss_hot_3v0 iph=30p: simulated_us=54.001, log_flag=0, flag_ok=1, slope_vod_mv=-18.578, level_vod_mv=-279.07, power_mw=0.33691, vrstref_ua=4.5353, dro_ua=0.39027, reset_error_mv=0.0050515, input_excursion_mv=51.447, vy_pin_ua=3.3285, vy_pin_peak_ua=12.923
+   ss_hot_3v0 iph=300p: simulated_us=54.001, log_flag=0, flag_ok=1, slope_vod_mv=13.13, level_vod_mv=-175.05, power_mw=0.33445, vrstref_ua=4.535, dro_ua=1.5354, reset_error_mv=0.0085781, input_excursion_mv=45.914, vy_pin_ua=3.1649, vy_pin_peak_ua=12.923
+   ss_hot_3v0 iph=2n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-12.252, level_vod_mv=303.33, power_mw=0.31877, vrstref_ua=4.5333, dro_ua=6.8187, reset_error_mv=0.030762, input_excursion_mv=33.745, vy_pin_ua=2.2056, vy_pin_peak_ua=12.919
+   ss_hot_3v0 iph=50n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-25.73, level_vod_mv=429.49, power_mw=0.31377, vrstref_ua=4.4853, dro_ua=8.2149, reset_error_mv=0.6531, input_excursion_mv=40.948, vy_pin_ua=1.9127, vy_pin_peak_ua=12.923
+   ss_hot_3v0 iph=200n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-25.782, level_vod_mv=480.5, power_mw=0.31199, vrstref_ua=4.3353, dro_ua=8.7798, reset_error_mv=2.5906, input_excursion_mv=44.072, vy_pin_ua=1.8036, vy_pin_peak_ua=12.924
+   ss_hot_3v0 iph=500n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-25.821, level_vod_mv=512.84, power_mw=0.31081, vrstref_ua=4.0354, dro_ua=9.1388, reset_error_mv=6.4298, input_excursion_mv=46.031, vy_pin_ua=1.7293, vy_pin_peak_ua=12.923
+   ff_cold_3v6 iph=30p: simulated_us=54.001, log_flag=0, flag_ok=1, slope_vod_mv=-10.564, level_vod_mv=-327.96, power_mw=0.43904, vrstref_ua=4.6514, dro_ua=0.52544, reset_error_mv=0.0011757, input_excursion_mv=37.382, vy_pin_ua=3.4789, vy_pin_peak_ua=13.164
+   ff_cold_3v6 iph=300p: ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.26341e-05, timestep = 2.5e-20: trouble with dparea-instance d.xpix.xd1.d1, run simulation(s) aborted; see build/crossings/column_flag/spec/column_flag/ff_cold_3v6_iph_300p/run.log
+   ff_cold_3v6 iph=2n: ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.74341e-05, timestep = 2.5e-20: trouble with node "vy", run simulation(s) aborted; see build/crossings/column_flag/spec/column_flag/ff_cold_3v6_iph_2n/run.log
+   ff_cold_3v6 iph=50n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-29.558, level_vod_mv=579.39, power_mw=0.40943, vrstref_ua=4.6014, dro_ua=8.7223, reset_error_mv=0.12294, input_excursion_mv=36.797, vy_pin_ua=1.9766, vy_pin_peak_ua=13.174
+   ff_cold_3v6 iph=200n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-29.474, level_vod_mv=643.25, power_mw=0.40739, vrstref_ua=4.4514, dro_ua=9.2957, reset_error_mv=0.48848, input_excursion_mv=36.592, vy_pin_ua=1.871, vy_pin_peak_ua=13.164
+   ff_cold_3v6 iph=500n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-29.442, level_vod_mv=686.56, power_mw=0.40598, vrstref_ua=4.1514, dro_ua=9.6844, reset_error_mv=1.2194, input_excursion_mv=36.454, vy_pin_ua=1.7973, vy_pin_peak_ua=13.153
+   ff_hot_3v0 iph=30p: simulated_us=54.001, log_flag=0, flag_ok=1, slope_vod_mv=-22.514, level_vod_mv=-332.96, power_mw=0.34321, vrstref_ua=4.5695, dro_ua=0.46863, reset_error_mv=0.0027023, input_excursion_mv=47.927, vy_pin_ua=3.3667, vy_pin_peak_ua=13.009
+   ff_hot_3v0 iph=300p: simulated_us=54.001, log_flag=0, flag_ok=1, slope_vod_mv=27.75, level_vod_mv=-165.62, power_mw=0.33985, vrstref_ua=4.5693, dro_ua=1.9811, reset_error_mv=0.0041696, input_excursion_mv=41.211, vy_pin_ua=3.147, vy_pin_peak_ua=13.006
+   ff_hot_3v0 iph=2n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-30.598, level_vod_mv=363.93, power_mw=0.32461, vrstref_ua=4.5675, dro_ua=6.7811, reset_error_mv=0.013496, input_excursion_mv=30.908, vy_pin_ua=2.2285, vy_pin_peak_ua=13.008
+   ff_hot_3v0 iph=50n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-31.306, level_vod_mv=530.63, power_mw=0.31996, vrstref_ua=4.5195, dro_ua=8.2893, reset_error_mv=0.27722, input_excursion_mv=38.164, vy_pin_ua=1.9446, vy_pin_peak_ua=13.009
+   ff_hot_3v0 iph=200n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-31.252, level_vod_mv=597.1, power_mw=0.31809, vrstref_ua=4.3695, dro_ua=8.8903, reset_error_mv=1.1009, input_excursion_mv=41.158, vy_pin_ua=1.8305, vy_pin_peak_ua=13.008
+   ff_hot_3v0 iph=500n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-31.213, level_vod_mv=639.86, power_mw=0.31699, vrstref_ua=4.0696, dro_ua=9.2763, reset_error_mv=2.746, input_excursion_mv=43.1, vy_pin_ua=1.7586, vy_pin_peak_ua=13.009
+   ss_cold_bcs iph=30p: simulated_us=54.001, log_flag=0, flag_ok=1, slope_vod_mv=-7.3362, level_vod_mv=-342.65, power_mw=0.34291, vrstref_ua=4.5576, dro_ua=0.39731, reset_error_mv=0.0024683, input_excursion_mv=39.219, vy_pin_ua=3.3691, vy_pin_peak_ua=12.952
+   ss_cold_bcs iph=300p: simulated_us=54.001, log_flag=0, flag_ok=1, slope_vod_mv=57.166, level_vod_mv=-115.96, power_mw=0.33852, vrstref_ua=4.5573, dro_ua=2.4364, reset_error_mv=0.0042712, input_excursion_mv=31.698, vy_pin_ua=3.0781, vy_pin_peak_ua=12.952
+   ss_cold_bcs iph=2n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-31.242, level_vod_mv=400.46, power_mw=0.32306, vrstref_ua=4.5556, dro_ua=7.0902, reset_error_mv=0.015506, input_excursion_mv=30.269, vy_pin_ua=2.154, vy_pin_peak_ua=12.952
+   ss_cold_bcs iph=50n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-31.406, level_vod_mv=545.88, power_mw=0.31911, vrstref_ua=4.5076, dro_ua=8.3965, reset_error_mv=0.33137, input_excursion_mv=30.681, vy_pin_ua=1.9097, vy_pin_peak_ua=12.952
+   ss_cold_bcs iph=200n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-31.424, level_vod_mv=606.42, power_mw=0.31746, vrstref_ua=4.3576, dro_ua=8.9404, reset_error_mv=1.3177, input_excursion_mv=32.937, vy_pin_ua=1.8073, vy_pin_peak_ua=12.952
+   ss_cold_bcs iph=500n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-31.39, level_vod_mv=647.11, power_mw=0.31627, vrstref_ua=4.0576, dro_ua=9.3065, reset_error_mv=3.287, input_excursion_mv=34.498, vy_pin_ua=1.7333, vy_pin_peak_ua=12.951
+   ff_hot_wcs iph=30p: simulated_us=54.001, log_flag=0, flag_ok=1, slope_vod_mv=-19.48, level_vod_mv=-268.24, power_mw=0.4269, vrstref_ua=4.6203, dro_ua=0.50176, reset_error_mv=0.0016624, input_excursion_mv=45.895, vy_pin_ua=3.441, vy_pin_peak_ua=13.106
+   ff_hot_wcs iph=300p: simulated_us=54.001, log_flag=0, flag_ok=1, slope_vod_mv=22.02, level_vod_mv=-132.92, power_mw=0.42283, vrstref_ua=4.62, dro_ua=1.9975, reset_error_mv=0.0025708, input_excursion_mv=40.03, vy_pin_ua=3.2217, vy_pin_peak_ua=13.108
+   ff_hot_wcs iph=2n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-22.839, level_vod_mv=320.61, power_mw=0.40384, vrstref_ua=4.6183, dro_ua=7.0255, reset_error_mv=0.0083174, input_excursion_mv=40.694, vy_pin_ua=2.2695, vy_pin_peak_ua=13.107
+   ff_hot_wcs iph=50n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-24.348, level_vod_mv=457.55, power_mw=0.398, vrstref_ua=4.5703, dro_ua=8.5444, reset_error_mv=0.17134, input_excursion_mv=41.119, vy_pin_ua=1.9777, vy_pin_peak_ua=13.108
+   ff_hot_wcs iph=200n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-24.345, level_vod_mv=512.22, power_mw=0.39582, vrstref_ua=4.4203, dro_ua=9.1508, reset_error_mv=0.68069, input_excursion_mv=41.435, vy_pin_ua=1.8656, vy_pin_peak_ua=13.109
+   ff_hot_wcs iph=500n: simulated_us=54.001, log_flag=1, flag_ok=1, slope_vod_mv=-24.373, level_vod_mv=547.74, power_mw=0.39434, vrstref_ua=4.1203, dro_ua=9.5448, reset_error_mv=1.6989, input_excursion_mv=41.903, vy_pin_ua=1.7898, vy_pin_peak_ua=13.108
 
 Rows:
 
 ::
 
-   mode_flag, not measured: 1 of 30 runs gave no value: at ff_cold_3v6 iph=50n, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.57344e-05, timestep = 2.5e-20: trouble with dparea-instance d.xpix.xd1.d1, run simulation(s) aborted; see build/crossings/column_flag/spec/column_flag/ff_cold_3v6_iph_50n/run.log
-   power, not measured: 1 of 30 runs gave no value: at ff_cold_3v6 iph=50n, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.57344e-05, timestep = 2.5e-20: trouble with dparea-instance d.xpix.xd1.d1, run simulation(s) aborted; see build/crossings/column_flag/spec/column_flag/ff_cold_3v6_iph_50n/run.log
-   full_scale, not measured: 1 of 30 runs gave no value: at ff_cold_3v6 iph=50n, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.57344e-05, timestep = 2.5e-20: trouble with dparea-instance d.xpix.xd1.d1, run simulation(s) aborted; see build/crossings/column_flag/spec/column_flag/ff_cold_3v6_iph_50n/run.log
-   reset_error, not measured: 1 of 30 runs gave no value: at ff_cold_3v6 iph=50n, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.57344e-05, timestep = 2.5e-20: trouble with dparea-instance d.xpix.xd1.d1, run simulation(s) aborted; see build/crossings/column_flag/spec/column_flag/ff_cold_3v6_iph_50n/run.log
-   input_excursion, not measured: 1 of 30 runs gave no value: at ff_cold_3v6 iph=50n, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.57344e-05, timestep = 2.5e-20: trouble with dparea-instance d.xpix.xd1.d1, run simulation(s) aborted; see build/crossings/column_flag/spec/column_flag/ff_cold_3v6_iph_50n/run.log
-   mode_flag_400p, not measured: 1 of 30 runs gave no value: at ff_cold_3v6 iph=50n, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.57344e-05, timestep = 2.5e-20: trouble with dparea-instance d.xpix.xd1.d1, run simulation(s) aborted; see build/crossings/column_flag/spec/column_flag/ff_cold_3v6_iph_50n/run.log
-   full_scale_corners, not measured: 1 of 30 runs gave no value: at ff_cold_3v6 iph=50n, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.57344e-05, timestep = 2.5e-20: trouble with dparea-instance d.xpix.xd1.d1, run simulation(s) aborted; see build/crossings/column_flag/spec/column_flag/ff_cold_3v6_iph_50n/run.log
-   power_margin, not measured: 1 of 30 runs gave no value: at ff_cold_3v6 iph=50n, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.57344e-05, timestep = 2.5e-20: trouble with dparea-instance d.xpix.xd1.d1, run simulation(s) aborted; see build/crossings/column_flag/spec/column_flag/ff_cold_3v6_iph_50n/run.log
-   crossing_flag_tt, not measured: 1 of 30 runs gave no value: at ff_cold_3v6 iph=50n, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.57344e-05, timestep = 2.5e-20: trouble with dparea-instance d.xpix.xd1.d1, run simulation(s) aborted; see build/crossings/column_flag/spec/column_flag/ff_cold_3v6_iph_50n/run.log
-   crossing_margin_tt, not measured: 1 of 30 runs gave no value: at ff_cold_3v6 iph=50n, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.57344e-05, timestep = 2.5e-20: trouble with dparea-instance d.xpix.xd1.d1, run simulation(s) aborted; see build/crossings/column_flag/spec/column_flag/ff_cold_3v6_iph_50n/run.log
-   crossing_flag_ss_cold, not measured: 1 of 30 runs gave no value: at ff_cold_3v6 iph=50n, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.57344e-05, timestep = 2.5e-20: trouble with dparea-instance d.xpix.xd1.d1, run simulation(s) aborted; see build/crossings/column_flag/spec/column_flag/ff_cold_3v6_iph_50n/run.log
-   crossing_margin_ss_cold, not measured: 1 of 30 runs gave no value: at ff_cold_3v6 iph=50n, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.57344e-05, timestep = 2.5e-20: trouble with dparea-instance d.xpix.xd1.d1, run simulation(s) aborted; see build/crossings/column_flag/spec/column_flag/ff_cold_3v6_iph_50n/run.log
-   crossing_flag_ff_hot, not measured: 1 of 30 runs gave no value: at ff_cold_3v6 iph=50n, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.57344e-05, timestep = 2.5e-20: trouble with dparea-instance d.xpix.xd1.d1, run simulation(s) aborted; see build/crossings/column_flag/spec/column_flag/ff_cold_3v6_iph_50n/run.log
-   crossing_margin_ff_hot, not measured: 1 of 30 runs gave no value: at ff_cold_3v6 iph=50n, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.57344e-05, timestep = 2.5e-20: trouble with dparea-instance d.xpix.xd1.d1, run simulation(s) aborted; see build/crossings/column_flag/spec/column_flag/ff_cold_3v6_iph_50n/run.log
+   mode_flag, not measured: 2 of 30 runs gave no value: at ff_cold_3v6 iph=300p, ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.26341e-05, timestep = 2.5e-20: trouble with dparea-instance d.xpix.xd1.d1, run simulation(s) aborted; see build/crossings/column_flag/spec/column_flag/ff_cold_3v6_iph_300p/run.log
+   power, not measured: 2 of 30 runs gave no value: at ff_cold_3v6 iph=300p, ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.26341e-05, timestep = 2.5e-20: trouble with dparea-instance d.xpix.xd1.d1, run simulation(s) aborted; see build/crossings/column_flag/spec/column_flag/ff_cold_3v6_iph_300p/run.log
+   full_scale, not measured: 2 of 30 runs gave no value: at ff_cold_3v6 iph=300p, ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.26341e-05, timestep = 2.5e-20: trouble with dparea-instance d.xpix.xd1.d1, run simulation(s) aborted; see build/crossings/column_flag/spec/column_flag/ff_cold_3v6_iph_300p/run.log
+   reset_error, not measured: 2 of 30 runs gave no value: at ff_cold_3v6 iph=300p, ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.26341e-05, timestep = 2.5e-20: trouble with dparea-instance d.xpix.xd1.d1, run simulation(s) aborted; see build/crossings/column_flag/spec/column_flag/ff_cold_3v6_iph_300p/run.log
+   input_excursion, not measured: 2 of 30 runs gave no value: at ff_cold_3v6 iph=300p, ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.26341e-05, timestep = 2.5e-20: trouble with dparea-instance d.xpix.xd1.d1, run simulation(s) aborted; see build/crossings/column_flag/spec/column_flag/ff_cold_3v6_iph_300p/run.log
+   mode_flag_400p, not measured: 2 of 30 runs gave no value: at ff_cold_3v6 iph=300p, ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.26341e-05, timestep = 2.5e-20: trouble with dparea-instance d.xpix.xd1.d1, run simulation(s) aborted; see build/crossings/column_flag/spec/column_flag/ff_cold_3v6_iph_300p/run.log
+   full_scale_corners, not measured: 2 of 30 runs gave no value: at ff_cold_3v6 iph=300p, ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.26341e-05, timestep = 2.5e-20: trouble with dparea-instance d.xpix.xd1.d1, run simulation(s) aborted; see build/crossings/column_flag/spec/column_flag/ff_cold_3v6_iph_300p/run.log
+   power_margin, not measured: 2 of 30 runs gave no value: at ff_cold_3v6 iph=300p, ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.26341e-05, timestep = 2.5e-20: trouble with dparea-instance d.xpix.xd1.d1, run simulation(s) aborted; see build/crossings/column_flag/spec/column_flag/ff_cold_3v6_iph_300p/run.log
+   crossing_flag_tt, not measured: 2 of 30 runs gave no value: at ff_cold_3v6 iph=300p, ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.26341e-05, timestep = 2.5e-20: trouble with dparea-instance d.xpix.xd1.d1, run simulation(s) aborted; see build/crossings/column_flag/spec/column_flag/ff_cold_3v6_iph_300p/run.log
+   crossing_margin_tt, not measured: 2 of 30 runs gave no value: at ff_cold_3v6 iph=300p, ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.26341e-05, timestep = 2.5e-20: trouble with dparea-instance d.xpix.xd1.d1, run simulation(s) aborted; see build/crossings/column_flag/spec/column_flag/ff_cold_3v6_iph_300p/run.log
+   crossing_flag_ss_cold, not measured: 2 of 30 runs gave no value: at ff_cold_3v6 iph=300p, ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.26341e-05, timestep = 2.5e-20: trouble with dparea-instance d.xpix.xd1.d1, run simulation(s) aborted; see build/crossings/column_flag/spec/column_flag/ff_cold_3v6_iph_300p/run.log
+   crossing_margin_ss_cold, not measured: 2 of 30 runs gave no value: at ff_cold_3v6 iph=300p, ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.26341e-05, timestep = 2.5e-20: trouble with dparea-instance d.xpix.xd1.d1, run simulation(s) aborted; see build/crossings/column_flag/spec/column_flag/ff_cold_3v6_iph_300p/run.log
+   crossing_flag_ff_hot, not measured: 2 of 30 runs gave no value: at ff_cold_3v6 iph=300p, ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.26341e-05, timestep = 2.5e-20: trouble with dparea-instance d.xpix.xd1.d1, run simulation(s) aborted; see build/crossings/column_flag/spec/column_flag/ff_cold_3v6_iph_300p/run.log
+   crossing_margin_ff_hot, not measured: 2 of 30 runs gave no value: at ff_cold_3v6 iph=300p, ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.26341e-05, timestep = 2.5e-20: trouble with dparea-instance d.xpix.xd1.d1, run simulation(s) aborted; see build/crossings/column_flag/spec/column_flag/ff_cold_3v6_iph_300p/run.log
