@@ -360,7 +360,10 @@ exist yet.
      - A 10 x 10 um cap_cmim from the IBTS diode to VDD inside the
        integrator (design notes 6.3).
      - ``make crossings`` runs column_flag at 30 pA, 300 pA, 2 nA, 50 nA,
-       200 nA and 500 nA at every crossing (doc/crossings.rst).
+       200 nA and 500 nA at every crossing (doc/crossings.rst, run on
+       8e3ed8f). 200 nA at ff, 3.6 V, -20 C now completes, with the log
+       flag. 28 of the 30 runs complete with the right flag, and 300 pA and
+       2 nA at that crossing stop with "timestep too small" (signoff/pending).
    * - E4
      - medium
      - I_DR at 500 nA was 6.96 uA at ss, 3.0 V, 85 C and 11.99 uA at ff,
@@ -369,9 +372,11 @@ exist yet.
      - VRST from the cell vrstref, a ten-fold replica of the readout and a
        select copy at 1 uA, with a slowed reset release (cell rstslew) and a
        2/0.4 um reset transistor (design notes 8).
-     - full_scale_corners at every corner in CI and at every crossing in
-       doc/crossings.rst. Rows vrstref_pm, vrstref_settle and
-       vrstref_startup at every corner.
+     - full_scale_corners at every corner in CI (9.31 to 9.54 uA) and at
+       every crossing in doc/crossings.rst (9.14 to 9.68 uA). Rows
+       vrstref_pm, vrstref_settle and vrstref_startup at every corner, met
+       (57.9 deg, 0.013 mV, 0.58 us). vrstref_pm reads 42.0 deg at ff,
+       3.6 V, -20 C, a crossing miss on signoff/pending.
    * - E5
      - high
      - CI took 218 CPU-min on the slower machine class (109 to 114 CPU-min
