@@ -115,9 +115,9 @@ RQION   q_i_on   p_i_on   1k
 * ---------------------------------------------------------------- simulator
 * Whole-column runs take KLU, a relative tolerance of 3e-4 and a truncation
 * tolerance of 2, in place of the 1e-4 of the block benches and the 1 that
-* ngspice forces on any deck with XSPICE devices. A column_test run at tt
-* took 76 CPU-s before and moved its offsets by less than 0.1 nA. At a
-* truncation tolerance of 3 a crossing run stopped with "timestep too
+* ngspice forces on any deck with XSPICE devices. At a truncation tolerance
+* of 3 a column_test run at tt took 52 in place of 76 CPU-s and its offsets
+* moved by less than 0.1 nA, but a crossing run stopped with "timestep too
 * small" at the photodiode junction (ff, 3.6 V, -20 C, 50 nA), as did a
 * relative tolerance of 5e-4 in 3 of 57 CI runs and the trapezoidal rule
 * at ss_cold.
