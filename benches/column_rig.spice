@@ -126,5 +126,8 @@ RQION   q_i_on   p_i_on   1k
 set xtrtol=2
 .endc
 
-* simulated time of the run, for the CPU record
+* simulated time and solver counts of the run, for the CPU record
+* acct prints the iterations and the accepted and rejected time points,
+* which do not move with the speed of the machine.
+.options acct
 .meas tran simulated_us max par('1e6 * time')
