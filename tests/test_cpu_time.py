@@ -66,3 +66,48 @@ def test_run_without_simulated_time_fails(tmp_path):
     log.write_text("".join(line for line in log.read_text().splitlines(True) if not line.startswith("simulated_us")))
     with pytest.raises(ValueError):
         cpu_time.collect(tmp_path / "logs")
+
+
+def test_counts_of_each_run():
+    counts = cpu_time.collect_counts(CASES)
+    assert counts[("column_flag", "tt_iph_5n")] == {"iterations": 33650, "accepted": 10197, "rejected": 1021}
+    assert counts[("column_test", "tt_itest_1u")] == {"iterations": 15000, "accepted": 4545, "rejected": 2907}
+    text = cpu_time.counts_table(counts)
+    assert "     - 10197\n     - 1021\n     - 33650\n     - 3.30" in text
+    assert "Whole-column runs: 3, 79650 transient iterations in all." in text
+
+
+def test_compare_halves_in_either_order(tmp_path):
+    for name, iterations in (("a", 20000), ("b", 10000)):
+        log = tmp_path / name / "column_test" / "tt_itest_1u" / "run.log"
+        log.parent.mkdir(parents=True)
+        log.write_text(f"Transient iterations = {iterations}\nAccepted timepoints = {iterations // 4}\n"
+                       "Rejected timepoints = 7\n")
+    first = cpu_time.compare_table(cpu_time.collect_counts(tmp_path / "a"), cpu_time.collect_counts(tmp_path / "b"))
+    assert "     - 20000\n     - 10000\n     - 0.50" in first
+    assert "iterations 20000 before and 10000 after, 0.50 of before." in first
+    second = cpu_time.compare_table(cpu_time.collect_counts(tmp_path / "b"), cpu_time.collect_counts(tmp_path / "a"))
+    assert "     - 10000\n     - 20000\n     - 2.00" in second
+
+
+def test_compare_needs_a_common_run(tmp_path):
+    for name, point in (("a", "tt_iph_5n"), ("b", "tt_iph_10p")):
+        log = tmp_path / name / "column_flag" / point / "run.log"
+        log.parent.mkdir(parents=True)
+        log.write_text("Transient iterations = 5\nAccepted timepoints = 5\nRejected timepoints = 0\n")
+    with pytest.raises(ValueError):
+        cpu_time.compare_table(cpu_time.collect_counts(tmp_path / "a"), cpu_time.collect_counts(tmp_path / "b"))
+    assert cpu_time.main([str(tmp_path / "b"), "--before", str(tmp_path / "a")]) == 1
+
+
+def test_missing_or_garbled_count_fails(tmp_path):
+    shutil.copytree(CASES, tmp_path / "logs")
+    log = tmp_path / "logs" / "column_flag" / "tt_iph_5n" / "run.log"
+    text = log.read_text()
+    log.write_text(text.replace("Rejected timepoints = 1021\n", ""))
+    with pytest.raises(ValueError):
+        cpu_time.collect_counts(tmp_path / "logs")
+    log.write_text(text.replace("Accepted timepoints = 10197", "Accepted timepoints = many"))
+    with pytest.raises(ValueError):
+        cpu_time.collect_counts(tmp_path / "logs")
+    assert cpu_time.main([str(tmp_path / "logs"), "--counts"]) == 1
