@@ -9,7 +9,7 @@ SEQ_SO  := $(BUILD)/seq/seq_cosim.so
 RTL     := rtl/sequencer.sv rtl/seq_cosim.sv
 GDS     := $(BUILD)/gds/srmem_pair.gds
 
-.PHONY: all seq seq-sim layout test signoff column crossings linearity flow pending clean
+.PHONY: all seq seq-sim layout test signoff column crossings linearity tolerance-gate flow pending clean
 
 all: seq
 
@@ -56,6 +56,11 @@ crossings: seq layout
 # outside CI, rewriting doc/linearity.rst
 linearity: seq layout
 	$(PYTHON) scripts/linearity.py
+
+# every whole-column run one truncation tolerance step above the rig's,
+# outside CI, rewriting doc/tolerance_gate.rst
+tolerance-gate: seq layout
+	$(PYTHON) scripts/tolerance_gate.py
 
 # sequencer through the stock ORFS flow, rewriting flow/results.txt
 flow:

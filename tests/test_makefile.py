@@ -26,7 +26,7 @@ def dry_run(tree, target):
     return result.stdout
 
 
-@pytest.mark.parametrize("target", ["column", "crossings"])
+@pytest.mark.parametrize("target", ["column", "crossings", "tolerance-gate"])
 def test_simulating_target_draws_the_pair(tmp_path, target):
     text = dry_run(fresh_tree(tmp_path), target)
     assert "layout/srmem_pair.py build/gds/srmem_pair.gds" in text
