@@ -2,13 +2,15 @@
 # ----------------------------------------------------------------------
 # seq_sim.py  Icarus runs of the sequencer bench and reset test
 # ----------------------------------------------------------------------
-"""Runs the self-checking sequencer bench and the reset test in Icarus.
+"""Runs the self-checking sequencer bench, the reset test and the count of
+switching instants in Icarus.
 
-Both benches are compiled from the project's root with iverilog -g2012 and
+The benches are compiled from the project's root with iverilog -g2012 and
 run with vvp in the work folder ($SIGNOFF_DIR under signoff). The figures
-failures and unknown_after_reset are printed as "name = N". The script
-exits non-zero when a bench does not compile, vvp fails, or a bench prints
-its figure line not exactly once.
+failures, unknown_after_reset and the switching instants of a pixel, check
+and test frame are printed as "name = N". The script exits non-zero when a
+bench does not compile, vvp fails, or a bench prints a figure line not
+exactly once.
 """
 
 import argparse
@@ -21,8 +23,9 @@ from pathlib import Path
 WRAPPER = "rtl/seq_cosim.sv"
 SEQUENCER = "rtl/sequencer.sv"
 BENCHES = (
-    ("seq_check", ("benches/seq/frame_model.sv", "benches/seq/seq_check.sv"), "failures"),
-    ("seq_reset", ("benches/seq/seq_reset.sv",), "unknown_after_reset"),
+    ("seq_check", ("benches/seq/frame_model.sv", "benches/seq/seq_check.sv"), ("failures",)),
+    ("seq_reset", ("benches/seq/seq_reset.sv",), ("unknown_after_reset",)),
+    ("seq_instants", ("benches/seq/seq_instants.sv",), ("instants_pixel", "instants_check", "instants_test")),
 )
 
 
@@ -72,10 +75,10 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
 
     status = 0
-    for top, bench, figure in BENCHES:
+    for top, bench, figures in BENCHES:
         try:
             output = run_bench(top, [*bench, WRAPPER, arguments.sequencer], work)
-            value = read_figure(output, figure)
+            values = {figure: read_figure(output, figure) for figure in figures}
         except BenchError as error:
             print(f"seq_sim: {error}", file=sys.stderr)
             status = 1
@@ -83,7 +86,8 @@ def main():
         for line in output.splitlines():
             if " = " not in line and "$finish" not in line:
                 print(f"{top}: {line}")
-        print(f"{figure} = {value}")
+        for figure, value in values.items():
+            print(f"{figure} = {value}")
     return status
 
 

@@ -39,6 +39,12 @@ def test_sequencer_passes(tmp_path):
     assert seq_sim.read_figure(done.stdout, "unknown_after_reset") == 0
 
 
+def test_switching_instants_of_a_known_sequencer(tmp_path):
+    done = run_script(tmp_path, CASES / "sequencer_two_edges.sv")
+    for figure in ("instants_pixel", "instants_check", "instants_test"):
+        assert seq_sim.read_figure(done.stdout, figure) == 2
+
+
 def test_stuck_slope_decision_fails(tmp_path):
     done = run_script(tmp_path, patched(tmp_path, ROOT / "tests" / "faults" / "sequencer_slope_stuck.patch"))
     assert done.returncode == 0, done.stderr
