@@ -89,10 +89,10 @@ def table(rows):
 def counts_table(counts):
     lines = [".. list-table::", "   :header-rows: 1", "",
              "   * - Bench", "     - Run", "     - Accepted", "     - Rejected", "     - Iterations",
-             "     - Iterations a point"]
+             "     - Iterations a time point"]
     for (bench, point), run in sorted(counts.items()):
         lines += [f"   * - {bench}", f"     - {point}", f"     - {run['accepted']}", f"     - {run['rejected']}",
-                  f"     - {run['iterations']}", f"     - {run['iterations'] / run['accepted']:.2f}"]
+                  f"     - {run['iterations']}", f"     - {run['iterations'] / (run['accepted'] + run['rejected']):.2f}"]
     total = sum(run["iterations"] for run in counts.values())
     lines += ["", f"Whole-column runs: {len(counts)}, {total} transient iterations in all."]
     return "\n".join(lines)

@@ -73,7 +73,7 @@ def test_counts_of_each_run():
     assert counts[("column_flag", "tt_iph_5n")] == {"iterations": 33650, "accepted": 10197, "rejected": 1021}
     assert counts[("column_test", "tt_itest_1u")] == {"iterations": 15000, "accepted": 4545, "rejected": 2907}
     text = cpu_time.counts_table(counts)
-    assert "     - 10197\n     - 1021\n     - 33650\n     - 3.30" in text
+    assert "     - 10197\n     - 1021\n     - 33650\n     - 3.00" in text
     assert "Whole-column runs: 3, 79650 transient iterations in all." in text
 
 
