@@ -198,7 +198,9 @@ module sequencer (
             d_park <= !d_node_near;
 
             // Integrator: held in reset outside its three integrations
-            i_rst <= !(spans(next, SLOPE, SLOPE + 14) || late(next, primed_next, LEVEL, LEVEL + 14)
+            // The reset closes one period after each latch falls, so the
+            // comparator has released before its inputs are pulled together.
+            i_rst <= !(spans(next, SLOPE, SLOPE + 15) || late(next, primed_next, LEVEL, LEVEL + 15)
                        || late(next, primed_next, OUTPUT, OUTPUT + 11));
             i_ha  <= !ina_near;
             i_hb  <= !inb_near;
@@ -209,7 +211,7 @@ module sequencer (
             // The core stays on for one period of the reset that follows,
             // so the outputs settle under common-mode feedback before it
             // sleeps.
-            i_on <= spans(next, SLOPE - WAKE, SLOPE + 15) || spans(next, LEVEL - WAKE, OUTPUT + 12)
+            i_on <= spans(next, SLOPE - WAKE, SLOPE + 16) || spans(next, LEVEL - WAKE, OUTPUT + 12)
                     || late(next, primed_next, LEVEL - WAKE, OUTPUT + 12);
 
             // Comparator, clocked only at the slope and level decisions

@@ -122,11 +122,12 @@ module frame_model;
         paint(S_FI,  1, f, 19.0, 20.0);
 
         // OTA core, 1.2 us ahead of each integration and one period past it
-        paint(I_ON, 1, f, 19.0, 21.7);
+        paint(I_ON, 1, f, 19.0, 21.8);
         paint(I_ON, 1, f, 24.2, 28.2);
 
         // Slope
-        paint(I_RST, 0, f, 20.2, 21.6);
+        // The reset closes one period after the latch falls.
+        paint(I_RST, 0, f, 20.2, 21.7);
         paint(D_OUT, 1, f, 20.3, 20.8);
         paint(S_OUT, 1, f, 20.9, 21.4);
         paint(I_TS,  1, f, 20.9, 21.4);
@@ -146,7 +147,7 @@ module frame_model;
         paint(D_FI,  1, f, 24.1, 25.1);
 
         // Level
-        paint(I_RST, 0, f, 25.4, 26.8);
+        paint(I_RST, 0, f, 25.4, 26.9);
         paint(D_OUT, 1, f, 25.5, 26.0);
         paint(I_TL,  1, f, 26.1, 26.6);
         paint(LATCH, 1, f, 26.7, 26.8);

@@ -214,8 +214,8 @@ module seq_check;
         check_runs(LATCH, 1'b1, 1, 1);
         check_runs(SELB,  1'b1, 23, 24);
         check_runs(TSELB, 1'b1, 23, 24);
-        check_runs(I_RST, 1'b0, 14, 11);
-        check_runs(I_ON,  1'b1, 27, 40);
+        check_runs(I_RST, 1'b0, 15, 11);
+        check_runs(I_ON,  1'b1, 28, 40);
     endtask
 
     // Every whole run of a line in the state given has one of two lengths
@@ -247,7 +247,9 @@ module seq_check;
 
     // One whole period between phases that share a node. IBTS enters INB
     // with the copy of S, and the hold and reset switches both tie an input
-    // to VCMI, so those pairs are not listed.
+    // to VCMI, so those pairs are not listed. The latch and the reset share
+    // the integrator outputs, so the reset closes only after the period in
+    // which the latch falls.
     task automatic check_guards();
         pairs = 0;
         pair(S_SMP, S_OUT);
@@ -266,6 +268,7 @@ module seq_check;
         pair(I_TS,  I_TL);
         pair(I_TL,  I_HB);
         pair(I_TL,  I_RST);
+        pair(LATCH, I_RST);
         pair(SELB,  TSELB);
         pair(S_CO,  S_FI);
         pair(D_CO,  D_FI);
@@ -297,8 +300,8 @@ module seq_check;
 
     // ---------------------------------------------------------------- integrator
     // Each integration starts with a reset period and a gap, D comes first,
-    // Slope adds S with IBTS and Level adds IBTL, and both end with the
-    // latch in their last period, after a quiet period.
+    // Slope adds S with IBTS and Level adds IBTL, and both latch in their
+    // last period but one, between two quiet periods.
     task automatic check_integrator();
         int start;
         if (!judge(INTEGRATOR, on(0, I_RST)))
@@ -373,12 +376,12 @@ module seq_check;
             report(INTEGRATOR, $sformatf("%s: S and IBTL in one integration", where(first)));
 
         if (has_s || has_level) begin
-            if (!judge(INTEGRATOR, windows == 2 && latches == 1 && on(last, LATCH)
-                                   && !window(last) && !window(last - 1)))
-                report(INTEGRATOR, $sformatf("%s: %0d windows and %0d latches, latch at the end %b",
-                                             where(first), windows, latches, on(last, LATCH)));
-            if (on(last, LATCH))
-                latch_kind[last] = has_s ? SLOPE_LATCH : LEVEL_LATCH;
+            if (!judge(INTEGRATOR, windows == 2 && latches == 1 && on(last - 1, LATCH)
+                                   && !window(last) && !window(last - 1) && !window(last - 2)))
+                report(INTEGRATOR, $sformatf("%s: %0d windows and %0d latches, latch before the end %b",
+                                             where(first), windows, latches, on(last - 1, LATCH)));
+            if (on(last - 1, LATCH))
+                latch_kind[last - 1] = has_s ? SLOPE_LATCH : LEVEL_LATCH;
         end else if (!judge(INTEGRATOR, windows == 1 && latches == 0))
             report(INTEGRATOR, $sformatf("%s: output integration with %0d windows and %0d latches",
                                          where(first), windows, latches));
