@@ -46,6 +46,13 @@ def test_stuck_slope_decision_fails(tmp_path):
     assert "mode is 1, the decisions give 0" in done.stdout
 
 
+def test_reset_on_the_latch_edge_fails(tmp_path):
+    done = run_script(tmp_path, patched(tmp_path, ROOT / "tests" / "faults" / "sequencer_decision_edge.patch"))
+    assert done.returncode == 0, done.stderr
+    assert seq_sim.read_figure(done.stdout, "failures") > 0
+    assert "latch meets i_rst within a period" in done.stdout
+
+
 def test_register_without_reset_value_fails(tmp_path):
     done = run_script(tmp_path, patched(tmp_path, CASES / "sequencer_no_reset.patch"))
     assert done.returncode == 0, done.stderr
