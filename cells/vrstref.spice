@@ -93,8 +93,10 @@ XPB    OUT   DA    VDD   VDD  sg13_hv_pmos  w=4u   l=2u   ng=1
 * dominant pole on the amplifier output
 * Tied to VDD, so the output starts high at power-up and VRST comes up
 * with the follower, and VRST follows VDD at high frequency as M2's
-* source does.
-XCC    OUT   VDD   cap_cmim      w=11u  l=11u
+* source does. Sized at ff, 3.6 V, -20 C, where the replica's gain and
+* the pair's gm put the crossover highest (1.8 MHz, 54 deg), below the
+* follower pole and the replica drain's lag near 7 and 10 MHz.
+XCC    OUT   VDD   cap_cmim      w=13u  l=13u
 
 * NMOS follower, which sources strongly and sinks its bias
 XNF    VDD   OUT   VRST  VSS  sg13_hv_nmos  w=4u   l=1u   ng=1
