@@ -9,7 +9,7 @@ SEQ_SO  := $(BUILD)/seq/seq_cosim.so
 RTL     := rtl/sequencer.sv rtl/seq_cosim.sv
 GDS     := $(BUILD)/gds/srmem_pair.gds
 
-.PHONY: all seq seq-sim layout test signoff column crossings linearity tolerance-gate flow pending clean
+.PHONY: all seq seq-sim layout test signoff column crossings linearity tolerance-gate frames flow pending clean
 
 all: seq
 
@@ -61,6 +61,16 @@ linearity: seq layout
 # outside CI, rewriting doc/tolerance_gate.rst
 tolerance-gate: seq layout
 	$(PYTHON) scripts/tolerance_gate.py
+
+# first three frames after power-up, after a test frame and after a pixel
+# frame, at 10 pA and 500 nA at three corners, outside CI
+FRAME_CASES := powerup:test1=0,test2=0 fromtest:test1=1,test2=0 frompixel:test1=0,test2=1
+frames: seq layout
+	@for case in $(FRAME_CASES); do \
+		name=$${case%%:*}; set -- $$(echo $${case#*:} | tr ',' ' '); \
+		$(SIGNOFF) sim records/frames.toml column_frames --corner tt,ss_cold,ff_hot --at iph=10p,500n \
+			--at $$1 --at $$2 --samples 0 --out $(BUILD)/frames/$$name || exit 1; \
+	done
 
 # sequencer through the stock ORFS flow, rewriting flow/results.txt
 flow:
