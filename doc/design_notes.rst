@@ -593,6 +593,25 @@ without the capacitor also completed, so the failure depends on details of
 the step sequence, and the capacitor stays. No tolerance of the simulator
 was changed.
 
+6.4 Comparator released on the integrator reset
+-----------------------------------------------
+column_flag at ff, 3.6 V, -20 C stopped with "timestep too small" at
+300 pA and 2 nA, 52.63 and 47.43 us into the run (crossings run on
+8e3ed8f, repeated on 7d27f3a). Both instants lie 33 ns after the clock
+edge that ends a decision, the sequencer's output delay after it. On that
+edge the latch fell and the integrator reset closed together, so the
+comparator released while its inputs were pulled together. The photodiode
+junction and VY, which ngspice named, only took the failing step. The
+reset now closes one period after the latch falls, at the slope and at the
+level decision. The windows, the latch and the decisions keep their
+place, the reset before the Output window is one period long, and the
+core stays on one period longer after Slope (1.3 uW at tt). All 30
+column_flag runs at the five crossings then complete with the right flag,
+and the slope V_OD at 300 pA moved by at most 0.07 mV. The split edge adds
+about 2 % of time points at tt. The sequencer's testbench checks the latch
+against the reset as one more guard pair, and the planted fault
+sequencer_decision_edge puts the two back on one edge.
+
 7. Model
 ========
 
@@ -829,4 +848,36 @@ the start-up after the supply ramp to 0.43 to 0.81 us at the crossings.
 With the slowed release VLOG recovers within about 0.05 mV, and signoff
 took the figure for a missing unit prefix. The vlogref bench now lists
 recovery_mv as printed.
+
+8.7 Phase margin at ff, 3.6 V, -20 C
+------------------------------------
+The loop had 42.0 deg at ff, 3.6 V, -20 C with bcs passives
+(vrstref_loop, 500 nA), against 59.5 deg at tt. No non-dominant pole
+moved down. The replica drain, where the gate charge of the ten readout
+copies meets the stack's drain resistance, lags like an all-pass stage
+near 8 to 10 MHz, and the follower pole on the line reservoir lies near
+5.5 MHz at tt and 6.8 MHz there. The crossover rose from 1.26 to 2.37 MHz
+instead, because the replica's gain rises from 0.28 to 0.40 at its lower
+overdrive, the pair's gm rises 18 % in weak inversion at -20 C, and the
+compensation capacitor is 10 % smaller. The capacitor is now 13 um square
+in place of 11 um, at the same current. The margin is 53.9 deg there and
+62.8 to 86.6 deg at the other corners and crossings, start-up at most
+0.81 us, and the pedestal, knee and log step keep their rows at the three
+corners and at that crossing (single runs of the block benches on
+f5187ed).
+
+8.8 First frame after power-up
+------------------------------
+The first pixel frame starts its integration 0.53 us after the supply
+ramp, while VRST is still settling from its start-up (at tt it passes
+1.85 V at 0.3 us and settles at 1.58 V near 1 us) and VLOG is about 0.1 V
+short. M1 conducts through the slow release, so PD follows the moving line
+and starts 55 to 76 mV below its level in later frames. At 10 pA the first
+frame reads -0.22, -0.56 and 0.21 uA at tt, ss_cold and ff_hot, against
+0.33, 0.26 and 0.41 uA from the second frame on (column_frames). At 500 nA
+PD settles on its log level and the first frame reads as the later ones.
+The flag is right in every frame. The first frame after power-up is not a
+valid reading below the knee, and the datasheet says so. Delaying the
+first frame until VRST has settled would cost a sequencer change for one
+frame in the life of the chip, so the frame is discarded instead.
 
