@@ -137,6 +137,8 @@ def main(argv=None):
     try:
         chosen = rig_xtrtol((ROOT / RIG).read_text())
         value = args.xtrtol if args.xtrtol is not None else chosen + 1
+        commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"],
+                                capture_output=True, text=True, check=True).stdout.strip()
         tree = args.work.resolve() / "tree"
         prepare(tree, value)
         groups = []
@@ -151,8 +153,6 @@ def main(argv=None):
             if name == "crossings" and len(rows) != 5 * len(CROSSING_LEVELS.split(",")):
                 raise ValueError(f"crossings: {len(rows)} runs, 30 expected")
             groups.append((name, rows))
-        commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"],
-                                capture_output=True, text=True, check=True).stdout.strip()
     except (ValueError, subprocess.CalledProcessError, OSError) as error:
         print(f"tolerance_gate: {error}", file=sys.stderr)
         return 1
