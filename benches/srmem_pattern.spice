@@ -6,6 +6,7 @@ srmem_pattern: memory pair pattern write and read back, CCI driver and integrato
 .include ../cells/srmem_pair.spice
 .include ../cells/cci.spice
 .include ../cells/integrator.spice
+.include ../cells/lvshift.spice
 
 .param tr     = 5n
 .param ibota  = 4u
@@ -15,6 +16,7 @@ srmem_pattern: memory pair pattern write and read back, CCI driver and integrato
 *----------------------------------------------------------------------
 vsupply vsrc 0 {vdd}
 rsupply vsrc VDD 1
+vdigit  vdig 0 {vdig}
 .include references.spice
 
 ibcci  VDD IBCCI {2.5u}
@@ -60,9 +62,10 @@ XINT VDD 0 INA INB OUTP OUTN VCMI IBOTA IBTS IBTL
 * Phases
 *----------------------------------------------------------------------
 
-* Each transition is centred on its clock edge, so a window measured
-* between edges is exactly its nominal length.
-.param vhi = {vdd}
+* Each source transition is centred on its clock edge. The level shifter
+* delays a falling edge 0.4 to 0.9 ns more than a rising one, so a read
+* window is that much longer than nominal, as it is in the column.
+.param vhi = {vdig}
 .param th  = {tr/2}
 
 * Both memories sample from t = 0, so that Z and every storage gate
@@ -157,27 +160,31 @@ vi_hb    pi_hb    0 pwl(0 {vhi} {6.7u-th} {vhi} {6.7u+th} 0 {7.4u-th} 0 {7.4u+th
 vi_ts    pi_ts    0 0
 vi_tl    pi_tl    0 0
 
-* level-shifter source impedance and phase-line wire load
-.subckt phase_line SRC LINE
-rdrive SRC  LINE 200
-cwire  LINE 0    50f
+* Phases leave the sequencer's gates at VDIG and reach the memories
+* through the column's level shifter and the wire across the column.
+* Its delay of 1.4 to 3.6 ns stays well inside the margins of the
+* measures.
+.subckt phase_line VDIG VH SRC LINE
+rgate SRC  IN   1k
+XDRV  VDIG VH   0 IN LINE lvshift
+cwire LINE 0    50f
 .ends phase_line
 
-XL1  ps_smp  S_SMP  phase_line
-XL2  ps_co   S_CO   phase_line
-XL3  ps_fi   S_FI   phase_line
-XL4  ps_out  S_OUT  phase_line
-XL5  ps_park S_PARK phase_line
-XL6  pd_smp  D_SMP  phase_line
-XL7  pd_co   D_CO   phase_line
-XL8  pd_fi   D_FI   phase_line
-XL9  pd_out  D_OUT  phase_line
-XL10 pd_park D_PARK phase_line
-XL11 pi_rst  I_RST  phase_line
-XL12 pi_ha   I_HA   phase_line
-XL13 pi_hb   I_HB   phase_line
-XL14 pi_ts   I_TS   phase_line
-XL15 pi_tl   I_TL   phase_line
+XL1  vdig VDD ps_smp  S_SMP  phase_line
+XL2  vdig VDD ps_co   S_CO   phase_line
+XL3  vdig VDD ps_fi   S_FI   phase_line
+XL4  vdig VDD ps_out  S_OUT  phase_line
+XL5  vdig VDD ps_park S_PARK phase_line
+XL6  vdig VDD pd_smp  D_SMP  phase_line
+XL7  vdig VDD pd_co   D_CO   phase_line
+XL8  vdig VDD pd_fi   D_FI   phase_line
+XL9  vdig VDD pd_out  D_OUT  phase_line
+XL10 vdig VDD pd_park D_PARK phase_line
+XL11 vdig VDD pi_rst  I_RST  phase_line
+XL12 vdig VDD pi_ha   I_HA   phase_line
+XL13 vdig VDD pi_hb   I_HB   phase_line
+XL14 vdig VDD pi_ts   I_TS   phase_line
+XL15 vdig VDD pi_tl   I_TL   phase_line
 
 
 *----------------------------------------------------------------------
