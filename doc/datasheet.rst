@@ -157,14 +157,14 @@ sequencer's output delay.
      - SEL on. S stores I_S2, and the end of its fine phase ends the
        integration
    * - Slope
-     - 20.1 to 21.6
+     - 20.1 to 21.7
      - D into INA, then S and IBTS into INB. SLOPE is latched at 21.5
    * - Reset
      - 20.2 to 25.3
      - RSTG at 0. SEL on from 22.9. D stores Z less the output of S,
        I_R - I_S2
    * - Level
-     - 25.3 to 26.8
+     - 25.3 to 26.9
      - D into INA, then IBTL into INB. LEVEL is latched at 26.7
    * - Output
      - 26.9 to 28.1
@@ -174,11 +174,19 @@ Every integrating window lasts 0.5 us and starts with a one-period
 integrator reset and a one-period gap. One input takes a current while the
 other is held at VCMI, so V_OD is 0.1 V/uA. Phases that share a node never
 overlap and are one period apart.
+The integrator reset closes one period after the latch falls, so the
+comparator releases before its inputs are pulled together. The reset
+before the Output window is therefore one period long. The phase lines
+switch at 44 instants of a pixel frame, of a memory-S check frame and of
+a test frame alike (sequencer bench, seq_instants), and each phase line
+reaches its switches through a level shifter whose rising and falling
+edges take the same path, 0.5 to 1.0 ns into 50 fF of wire and the gates.
 
 The OTA core of the integrator sleeps while the integrator is held in
 reset. Its enable (P_I_ON) rises 1.2 us before each reset release, at 19.0
-and 24.2 us, and falls one period after the Slope and Output integrations,
-so the core is on for 6.7 us of every frame. The bias, the common-mode
+and 24.2 us, and falls one period after the integrator reset closes
+behind the Slope and Output integrations, at 21.8 and 28.2 us, so the core
+is on for 6.8 us of every frame. The bias, the common-mode
 loop and the VCMI buffer stay on.
 
 3.2 Mode flag

@@ -881,3 +881,84 @@ valid reading below the knee, and the datasheet says so. Delaying the
 first frame until VRST has settled would cost a sequencer change for one
 frame in the life of the chip, so the frame is discarded instead.
 
+
+9. Cost of the whole-column runs
+================================
+
+A whole-column run is a transient of about 400 PSP devices with the
+sequencer in d_cosim. The rig sets ``.options acct``, so every run prints
+its transient iterations and its accepted and rejected time points, which
+do not move with the speed of the machine. The counts below are from
+single ``signoff sim`` runs outside CI (schematic, memory pair extracted).
+
+9.1 Where the steps go
+----------------------
+Before the changes of this section, column_test at tt and ITEST 0 took
+9556 accepted and 2907 rejected time points and 40631 iterations (3.3 a
+time point), and the same run at 1 uA 40751 at tt, 40998 at ss_cold and
+41062 at ff_hot (commit 7d27f3a). ss_cold costs the same count as tt, so
+its longer CPU time is the cost of each device evaluation. In a run at 1 uA
+(xtrtol 3) 6324 of 8840 accepted points lie in 89 clock periods, and 5064
+of those fall 30 to 40 ns after the clock edge, that is 2 to 10 ns after
+the phase lines leave the sequencer's output delay, with steps of 10 to
+50 ps. About 2300 further points are idle steps at the 20 ns ceiling that
+the d_cosim output delay of 30 ns allows. A pixel frame has 42 switching
+instants of its phase lines, 44 with the split decision edges of 6.4
+(sequencer bench, seq_instants).
+
+9.2 Phase edges are not the lever
+---------------------------------
+Every switch line rose and fell in 0.5 to 0.8 ns, and LATCH in up to
+1.0 ns, at tt, ss_cold and ff_hot. A column_test run at tt and 1 uA with
+ideal 0.9 ns drivers in place of the 21 level shifters (for analysis only)
+took 33946 iterations against 40913, 17 % fewer, and ideal phase
+inverters and keeper logic in the memory pair on top cut no further. A
+twice as strong output stage gave 41803, a long-channel output 44693, five
+shifters with wider pull-downs and other keepers 42039 to 42853, and a
+six-device shifter whose latch node is the line 40666. Loading the line
+with 250 fF gave 41680 in place of 38621 (xtrtol 3), 30 fF on each latch
+node 41652, and both 43373. Slower edges cost steps and faster ones save
+none, because the steps of an instant follow the analog response to the
+switches (the memory N node, the conveyor's Z node, the comparator's
+precharge and latch, the integrator's wake), after which about ten steps
+grow back to 20 ns. Halving the iterations by phase edges is out of reach
+(signoff/pending).
+
+9.3 Overlap of complementary phases
+-----------------------------------
+The shifter took its output from XN through one inverter, so a falling
+line waited for the keeper to charge XP and lagged a rising one by 0.5 ns
+at tt, 0.9 ns at ss_cold and 0.4 ns at ff_hot (75 rising and 74 falling
+edges of one column_test run). Complementary phases on one clock edge then
+overlapped by that much, and a read window grew by it. Taken through the
+shifter, the integrator_windows bench read a slope error of 10.95 mV at
+ss_cold against 10 mV, and sample 10 of comparator_offset stopped with
+"timestep too small" at node inp as the shifter's input began to rise. The
+output is now taken from XP through two inverters, with a 3 um input PMOS
+and 4 um pull-downs, so both edges take the same path. Slope error is then
+3.20, 8.69 and 3.85 mV at tt, ss_cold and ff_hot, the 30 comparator
+samples complete, and the memory error reads 3.9 to 36.5 nA over the five
+corners of the memory pair. The matched shifter costs 8 to 9 % more
+iterations a whole-column run (44335 against 40913 at tt and 1 uA).
+
+9.4 Block benches through the shifter
+-------------------------------------
+srmem_error, srmem_pattern, integrator_windows and comparator_offset
+drove their phases from PWL sources at VDD through 100 to 200 Ohm with 2
+to 5 ns ramps, which the column never sees. They now take each phase from
+a PWL source at VDIG through 1 kOhm into the column's shifter and 50 fF of
+wire, as the rig does. The integrator_wake and pixel_pedestal benches
+already did. model/memory_tran.spice, the model's memory deck, still
+drives its phases through 200 Ohm and 5 ns ramps.
+
+9.5 Truncation tolerance
+------------------------
+The rig's truncation tolerance may rise only when every whole-column run
+(the sign-off's, model_check's two and the column_flag runs of the
+crossings) completes one step above the chosen value (``make
+tolerance-gate``, doc/tolerance_gate.rst). At xtrtol 3 every one of the 89
+runs completed on commit a3ecd81 (the split decision edges in place), and
+the counts fell by 5 to 7 % against xtrtol 2. At xtrtol 4 on the same commit mismatch sample
+9 of column_test at tt stopped with "timestep too small" at the photodiode
+junction 50.03 us into the run, among the first 36 runs of the gate (the
+rest were not run). The rig keeps xtrtol 2.

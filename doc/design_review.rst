@@ -445,3 +445,85 @@ exist yet.
        past the 1.56 % that a DNL of 0.5 LSB allows.
      - Units of at least 60 um2, common-centroid, judged on the drawn DAC.
      - Locked row dac_ratio. Not built.
+
+5. Cases of the review of the mended column and of lighter whole-column runs
+=============================================================================
+
+The cases below came from a review of the mended column (a clean-clone CI
+run, its netlists, the pending list and runs outside CI) and of the plan
+for lighter whole-column runs. Figures in the last column are from the
+recorded CI run on commit CICOMMIT unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run, and its state
+   * - F1
+     - high
+     - The latch fell and the integrator reset closed on one clock edge,
+       and the two runs of make crossings that stopped at ff, 3.6 V, -20 C
+       stopped on these edges.
+     - The reset closes one period after the latch falls, and the windows
+       keep their length and place (design notes 6.4).
+     - The sequencer's bench checks the latch against the reset as a guard
+       pair, and the planted fault sequencer_decision_edge is caught by
+       sequencer_bench. ``make crossings`` on CROSSCOMMIT completes all 30
+       column_flag runs with the right flag (doc/crossings.rst).
+   * - F2
+     - high
+     - CI took 119.9 CPU-min, 79 of it in 57 whole-column runs, and the
+       cut by a third was not reached.
+     - Steps per switching instant were to come down with designed phase
+       edges and a gated truncation tolerance.
+     - doc/cpu_time.rst records the counts of column_test and column_flag
+       at three corners before and after. Not met: ideal drivers would
+       save 17 % of the iterations and the designed edges none, the
+       matched shifter of F4 costs 8 to 9 %, and the truncation tolerance
+       cannot rise (F6). signoff/pending rows iterations_half and
+       ci_cpu_third.
+   * - F3
+     - medium
+     - A 1 ns edge on every line would remove the slow reset release that
+       holds the pedestal.
+     - RSTG keeps its release through rstslew. The other lines have 0.5 to
+       1.0 ns edges from the level shifter.
+     - pedestal, vrstref_settle and vlog_recovery at every corner in CI,
+       and at the crossings in doc/crossings.rst.
+   * - F4
+     - medium
+     - The memory, integrator window and comparator benches drove their
+       phases from PWL sources with edges that the column never sees.
+       Through the column's shifter the slope error read 10.95 mV at
+       ss_cold, because a falling line lagged a rising one by up to 0.9 ns
+       and complementary phases overlapped.
+     - Those benches take their phases through the shifter, and the
+       shifter's two edges take the same path (design notes 9.3, 9.4).
+     - memory_error, memory_pattern, integrator_slope_error and
+       comparator_offset in CI; before and after in design notes 9.6.
+   * - F5
+     - medium
+     - Merging switching instants saves under a tenth and invites dropping
+       a guard.
+     - No instant was merged. The split decision edge adds two instants a
+       frame (44).
+     - sequencer_lost_guard is caught by sequencer_bench in CI.
+   * - F6
+     - medium
+     - A raised truncation tolerance stopped runs that clean crossings did
+       not predict.
+     - ``make tolerance-gate`` runs the sign-off's 57 whole-column runs,
+       model_check's two and the 30 of the crossings one step above the
+       rig's value.
+     - doc/tolerance_gate.rst on GATECOMMIT: every run completes at xtrtol 3,
+       so the rig's 2 stands. At xtrtol 4 a mismatch sample stopped (design
+       notes 9.5), so 3 cannot be chosen.
+   * - F7
+     - low
+     - The first pixel frame after power-up read -0.43 uA at 10 pA at tt.
+     - The datasheet states which frames are valid (section 3.4).
+     - ``make frames`` (column_frames), recorded in datasheet 3.4.

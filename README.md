@@ -24,7 +24,7 @@ cap_cmim integrates memory outputs and threshold currents in single-sided
 windows, and a dynamic latched comparator makes the slope and level
 decisions from which the sequencer sets the mode flag. The integrator's OTA
 core sleeps while the integrator is held in reset and wakes 1.2 us before
-each window, so it is on for 6.7 us of every 25.3 us frame.
+each window, so it is on for 6.8 us of every 25.3 us frame.
 
 ## Results
 
@@ -119,11 +119,15 @@ ITEST of 0, 1 and 9 uA turn into its lookup table with
 `python3 model/calibrate.py READINGS TABLE` (formats in the script's
 docstring and in the datasheet).
 The drawn memory pair is written to `build/gds/srmem_pair.gds` by
-`make layout`. Two longer sweeps run outside CI: `make crossings` runs each
+`make layout`. Four longer sweeps run outside CI: `make crossings` runs each
 block's shortest bench, and column_flag at six light levels, at the corner
 crossings and rewrites `doc/crossings.rst`, and `make linearity` runs
 column_test at nine ITEST levels at three corners, calibrates them and
-rewrites `doc/linearity.rst`.
+rewrites `doc/linearity.rst`. `make tolerance-gate` runs every
+whole-column run of the sign-off, model_check's two and the column_flag
+runs of the crossings one truncation tolerance step above the rig's and
+rewrites `doc/tolerance_gate.rst`, and `make frames` runs the first three
+frames after power-up and after each change of mode (`records/frames.toml`).
 
 Tests (builds the sequencer from source and runs the project's own tests):
 
@@ -140,6 +144,7 @@ the drawn pair), and `.ci/run` does everything from a clean clone.
 | cells | One SPICE subcircuit a block, and the column top |
 | layout | KLayout script of the drawn memory pair and its picture |
 | crossings | Configuration of the corner crossings |
+| records | Configuration of the first-frames record |
 | rtl | Sequencer and its d_cosim wrapper |
 | flow | Script, settings and recorded results of the sequencer's OpenROAD flow |
 | model | Python model of the column, its block decks, the calibration and the model benches |
