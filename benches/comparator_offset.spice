@@ -3,7 +3,6 @@ comparator_offset: comparator input offset from a slow differential ramp
 * comparator_offset.spice  Comparator offset on a slow input ramp
 *----------------------------------------------------------------------
 .include ../cells/comparator.spice
-.include ../cells/lvshift.spice
 
 *---------------------------------------------------------------- settings
 .param vdd     = 3.3
@@ -17,19 +16,14 @@ VDD    vdd      0      {vdd}
 * INP - INN ramps from -span to +span around the integrator output common mode
 VINP   srcp     0      pwl(0 {vcm-span/2} 1u {vcm-span/2} {1u+tramp} {vcm+span/2})
 VINN   srcn     0      pwl(0 {vcm+span/2} 1u {vcm+span/2} {1u+tramp} {vcm-span/2})
-VDIG   vdig     0      {vdig}
-VLAT   srclat   0      pulse(0 {vdig} {period/2} 5n 5n {period/2-5n} {period})
+VLAT   srclat   0      pulse(0 {vdd} {period/2} 2n 2n {period/2-2n} {period})
 
-* integrator output impedance and load cap
+* integrator output impedance and load cap, phase line
 RINP   srcp     inp    2k
 RINN   srcn     inn    2k
 CINP   inp      0      1p
 CINN   inn      0      1p
-
-* latch phase at VDIG from the sequencer's gate, through the column's
-* level shifter and the wire across the column
-RLAT   srclat   latg   1k
-XDLAT  vdig     vdd    0      latg   latch  lvshift
+RLAT   srclat   latch  100
 CLAT   latch    0      50f
 
 *---------------------------------------------------------------- device under test

@@ -4,7 +4,6 @@ integrator_windows: slope comparison of two sequential single-sided windows
 *----------------------------------------------------------------------
 .include ../cells/integrator.spice
 .include ../cells/comparator.spice
-.include ../cells/lvshift.spice
 
 *---------------------------------------------------------------- settings
 .param period  = 100n
@@ -39,51 +38,38 @@ IBOTA  VDD      ibota  4u
 IBTS   ibts     0      {its}
 IBTL   ibtl     0      3u
 
-* Phase sources at VDIG, as the sequencer's gates give them, reach the
-* lines through the column's level shifter and the wire across the column.
-VDIG   vdig     0      {vdig}
-VRST   rst_s    0      pwl(0 {vdig} {tstart-period-th} {vdig} {tstart-period+th} 0
-+                          {tstart+13*period-th} 0 {tstart+13*period+th} {vdig})
-VHA    ha_s     0      pwl(0 {vdig} {tstart-period-th} {vdig} {tstart-period+th} 0
-+                          {tstart+6*period-th} 0 {tstart+6*period+th} {vdig})
-VHB    hb_s     0      pwl(0 {vdig} {tstart+5*period-th} {vdig} {tstart+5*period+th} 0
-+                          {tstart+12*period-th} 0 {tstart+12*period+th} {vdig})
-VTS    ts_s     0      pwl(0 0 {tstart+6*period-th} 0 {tstart+6*period+th} {vdig}
-+                          {tstart+11*period-th} {vdig} {tstart+11*period+th} 0)
+* phase sources, level-shifter impedance and wire load
+VRST   rst_s    0      pwl(0 {vdd} {tstart-period-th} {vdd} {tstart-period+th} 0
++                          {tstart+13*period-th} 0 {tstart+13*period+th} {vdd})
+VHA    ha_s     0      pwl(0 {vdd} {tstart-period-th} {vdd} {tstart-period+th} 0
++                          {tstart+6*period-th} 0 {tstart+6*period+th} {vdd})
+VHB    hb_s     0      pwl(0 {vdd} {tstart+5*period-th} {vdd} {tstart+5*period+th} 0
++                          {tstart+12*period-th} 0 {tstart+12*period+th} {vdd})
+VTS    ts_s     0      pwl(0 0 {tstart+6*period-th} 0 {tstart+6*period+th} {vdd}
++                          {tstart+11*period-th} {vdd} {tstart+11*period+th} 0)
 VTL    tl_s     0      0
-VON    on_s     0      pwl(0 0 {tstart-13*period-th} 0 {tstart-13*period+th} {vdig})
-VLAT   lat_s    0      pwl(0 0 {tstart+12*period-th} 0 {tstart+12*period+th} {vdig}
-+                          {tstart+13*period-th} {vdig} {tstart+13*period+th} 0)
-VOA    oa_s     0      pwl(0 0 {tstart-th} 0 {tstart+th} {vdig}
-+                          {tstart+5*period-th} {vdig} {tstart+5*period+th} 0)
-VPA    pa_s     0      pwl(0 {vdig} {tstart-th} {vdig} {tstart+th} 0
-+                          {tstart+5*period-th} 0 {tstart+5*period+th} {vdig})
-VOB    ob_s     0      pwl(0 0 {tstart+6*period-th} 0 {tstart+6*period+th} {vdig}
-+                          {tstart+11*period-th} {vdig} {tstart+11*period+th} 0)
-VPB    pb_s     0      pwl(0 {vdig} {tstart+6*period-th} {vdig} {tstart+6*period+th} 0
-+                          {tstart+11*period-th} 0 {tstart+11*period+th} {vdig})
-RGRST  rst_s    rst_g    1k
-RGHA   ha_s     ha_g     1k
-RGHB   hb_s     hb_g     1k
-RGTS   ts_s     ts_g     1k
-RGTL   tl_s     tl_g     1k
-RGON   on_s     on_g     1k
-RGLAT  lat_s    lat_g    1k
-RGOA   oa_s     oa_g     1k
-RGPA   pa_s     pa_g     1k
-RGOB   ob_s     ob_g     1k
-RGPB   pb_s     pb_g     1k
-XDRST  vdig     VDD      0        rst_g    rst      lvshift
-XDHA   vdig     VDD      0        ha_g     ha       lvshift
-XDHB   vdig     VDD      0        hb_g     hb       lvshift
-XDTS   vdig     VDD      0        ts_g     ts       lvshift
-XDTL   vdig     VDD      0        tl_g     tl       lvshift
-XDON   vdig     VDD      0        on_g     on       lvshift
-XDLAT  vdig     VDD      0        lat_g    latch    lvshift
-XDOA   vdig     VDD      0        oa_g     oa       lvshift
-XDPA   vdig     VDD      0        pa_g     pa       lvshift
-XDOB   vdig     VDD      0        ob_g     ob       lvshift
-XDPB   vdig     VDD      0        pb_g     pb       lvshift
+VON    on_s     0      pwl(0 0 {tstart-13*period-th} 0 {tstart-13*period+th} {vdd})
+VLAT   lat_s    0      pwl(0 0 {tstart+12*period-th} 0 {tstart+12*period+th} {vdd}
++                          {tstart+13*period-th} {vdd} {tstart+13*period+th} 0)
+VOA    oa_s     0      pwl(0 0 {tstart-th} 0 {tstart+th} {vdd}
++                          {tstart+5*period-th} {vdd} {tstart+5*period+th} 0)
+VPA    pa_s     0      pwl(0 {vdd} {tstart-th} {vdd} {tstart+th} 0
++                          {tstart+5*period-th} 0 {tstart+5*period+th} {vdd})
+VOB    ob_s     0      pwl(0 0 {tstart+6*period-th} 0 {tstart+6*period+th} {vdd}
++                          {tstart+11*period-th} {vdd} {tstart+11*period+th} 0)
+VPB    pb_s     0      pwl(0 {vdd} {tstart+6*period-th} {vdd} {tstart+6*period+th} 0
++                          {tstart+11*period-th} 0 {tstart+11*period+th} {vdd})
+RRST   rst_s    rst    100
+RHA    ha_s     ha     100
+RHB    hb_s     hb     100
+RTS    ts_s     ts     100
+RTL    tl_s     tl     100
+RON    on_s     on     100
+RLAT   lat_s    latch  100
+ROA    oa_s     oa     100
+RPA    pa_s     pa     100
+ROB    ob_s     ob     100
+RPB    pb_s     pb     100
 CRST   rst      0      50f
 CHA    ha       0      50f
 CHB    hb       0      50f
