@@ -178,9 +178,11 @@ The integrator reset closes one period after the latch falls, so the
 comparator releases before its inputs are pulled together. The reset
 before the Output window is therefore one period long. The phase lines
 switch at 44 instants of a pixel frame, of a memory-S check frame and of
-a test frame alike (sequencer bench, seq_instants), and each phase line
-reaches its switches through a level shifter whose rising and falling
-edges take the same path, 0.5 to 1.0 ns into 50 fF of wire and the gates.
+a test frame alike (sequencer bench, seq_instants). Each phase line
+reaches its switches through a level shifter with edges of 0.5 to 1.0 ns
+into 50 fF of wire and the gates. A falling line lags a rising one by
+0.4 to 0.9 ns, so complementary phases on one clock edge overlap by that
+much (design notes 9.3).
 
 The OTA core of the integrator sleeps while the integrator is held in
 reset. Its enable (P_I_ON) rises 1.2 us before each reset release, at 19.0
@@ -214,6 +216,67 @@ on through sample 2, so S stores ITEST and I_DR is ITEST less the
 copy out of S. At 10 uA the flag must read linear and I_DR must be near
 zero, so a dead memory S or a stuck slope decision fails the production
 test.
+
+3.4 Valid frames
+----------------
+
+Every frame gives a valid reading and a right flag, except the first
+pixel frame after power-up below the knee. That frame starts its
+integration 0.53 us after the supply ramp, while VRST and VLOG are still
+settling, so PD starts 55 to 76 mV below its later level (design notes
+8.8). Its flag is right, but its I_DR must be discarded. The first frame
+after a change of mode, in either direction, is valid.
+
+The following table gives I_DR in uA of the first three frames after
+power-up and after each change of mode. The figures come from ``make
+frames`` on commit 147988e (column_frames, schematic with the memory pair
+extracted). Test frames read ITEST of 1 uA, and the odd ones are memory-S
+check frames, which read near zero. Every flag was right.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frames 1, 2, 3
+     - Light
+     - tt
+     - ss_cold
+     - ff_hot
+   * - pixel, pixel, pixel
+     - 10 pA
+     - -0.219, 0.332, 0.325
+     - -0.563, 0.258, 0.251
+     - 0.209, 0.405, 0.397
+   * - pixel, pixel, pixel
+     - 500 nA
+     - 9.423, 9.424, 9.424
+     - 9.308, 9.308, 9.308
+     - 9.544, 9.544, 9.544
+   * - check, pixel, pixel
+     - 10 pA
+     - 0.016, 0.332, 0.324
+     - 0.014, 0.257, 0.251
+     - 0.021, 0.402, 0.397
+   * - check, pixel, pixel
+     - 500 nA
+     - 0.016, 9.423, 9.424
+     - 0.014, 9.308, 9.308
+     - 0.021, 9.544, 9.544
+   * - pixel, test, check
+     - 10 pA
+     - -0.219, 1.004, 0.007
+     - -0.563, 1.001, 0.004
+     - 0.209, 1.006, 0.010
+   * - pixel, test, check
+     - 500 nA
+     - 9.423, 1.004, 0.007
+     - 9.308, 1.001, 0.004
+     - 9.544, 1.005, 0.010
+
+The sign-off judges frame 2 of column_flag (the first pixel frame after a
+check frame), frame 2 of column_test (the first test frame after a check
+frame) and both frames of column_switch (the first pixel frame after
+power-up at 500 nA, on its flag, and the first test frame after a pixel
+frame).
 
 4. Electrical characteristics
 =============================

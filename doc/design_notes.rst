@@ -926,30 +926,41 @@ grow back to 20 ns. Halving the iterations by phase edges is out of reach
 
 9.3 Overlap of complementary phases
 -----------------------------------
-The shifter took its output from XN through one inverter, so a falling
-line waited for the keeper to charge XP and lagged a rising one by 0.5 ns
-at tt, 0.9 ns at ss_cold and 0.4 ns at ff_hot (75 rising and 74 falling
-edges of one column_test run). Complementary phases on one clock edge then
-overlapped by that much, and a read window grew by it. Taken through the
+The shifter takes its output from XN through one inverter, so a falling
+line waits for the keeper to charge XP and lags a rising one by 0.5 ns at
+tt, 0.9 ns at ss_cold and 0.4 ns at ff_hot (75 rising and 74 falling edges
+of one column_test run). Complementary phases on one clock edge then
+overlap by that much, and a read window grows by it. Taken through the
 shifter, the integrator_windows bench read a slope error of 10.95 mV at
 ss_cold against 10 mV, and sample 10 of comparator_offset stopped with
-"timestep too small" at node inp as the shifter's input began to rise. The
-output is now taken from XP through two inverters, with a 3 um input PMOS
-and 4 um pull-downs, so both edges take the same path. Slope error is then
-3.20, 8.69 and 3.85 mV at tt, ss_cold and ff_hot, the 30 comparator
-samples complete, and the memory error reads 3.9 to 36.5 nA over the five
-corners of the memory pair. The matched shifter costs 8 to 9 % more
-iterations a whole-column run (44335 against 40913 at tt and 1 uA).
+"timestep too small" at node inp as the shifter's input began to rise. A
+shifter that takes its output from XP through two inverters, with a 3 um
+input PMOS and 4 um pull-downs, gives both edges the same path. With it the
+slope error was 3.20, 8.69 and 3.85 mV at tt, ss_cold and ff_hot, the 30
+comparator samples completed (3-sigma -5.02 to 4.92 mV), and the memory
+error read 3.9 to 36.5 nA over the five corners of the memory pair. It
+cost 8 to 9 % more iterations a whole-column run, and in the crossings run
+on 2aa1e01 column_flag at ff, 3.6 V, -20 C stopped with "timestep too
+small" at 300 pA (photodiode junction, 27.33 us, the reset that follows the
+level decision of frame 1) and at 2 nA (22.13 us, the fall of the slope
+latch of frame 1), where all 30 runs had completed with the former
+shifter. It was withdrawn for lack of time to mend those stops, so the
+integrator_windows and comparator_offset benches keep their own phase
+sources, and the slope error through the column's shifter stays a listed
+miss (signoff/pending).
 
-9.4 Block benches through the shifter
--------------------------------------
-srmem_error, srmem_pattern, integrator_windows and comparator_offset
-drove their phases from PWL sources at VDD through 100 to 200 Ohm with 2
-to 5 ns ramps, which the column never sees. They now take each phase from
-a PWL source at VDIG through 1 kOhm into the column's shifter and 50 fF of
-wire, as the rig does. The integrator_wake and pixel_pedestal benches
-already did. model/memory_tran.spice, the model's memory deck, still
-drives its phases through 200 Ohm and 5 ns ramps.
+9.4 Memory benches through the shifter
+--------------------------------------
+srmem_error and srmem_pattern drove their phases from PWL sources at VDD
+through 200 Ohm with 5 ns ramps, which the column never sees. They now
+take each phase from a PWL source at VDIG through 1 kOhm into the column's
+shifter and 50 fF of wire, as the rig does. Memory error then reads 2.7 to
+16.9 nA over the five corners (21.1 to 25.9 nA before at ss_cold and
+sf_hot). Part of that drop is the read window that the overlap of 9.3
+lengthens, which hides 10 to 18 nA of the memory's own negative error.
+The integrator_wake and pixel_pedestal benches already took their phases
+through the shifter. model/memory_tran.spice, the model's memory deck,
+still drives its phases through 200 Ohm and 5 ns ramps.
 
 9.5 Truncation tolerance
 ------------------------

@@ -501,10 +501,14 @@ recorded CI run on commit CICOMMIT unless the row names another run.
        Through the column's shifter the slope error read 10.95 mV at
        ss_cold, because a falling line lagged a rising one by up to 0.9 ns
        and complementary phases overlapped.
-     - Those benches take their phases through the shifter, and the
-       shifter's two edges take the same path (design notes 9.3, 9.4).
-     - memory_error, memory_pattern, integrator_slope_error and
-       comparator_offset in CI; before and after in design notes 9.6.
+     - The memory benches take their phases through the shifter (design
+       notes 9.4). A shifter whose two edges take the same path met every
+       block row but stopped two crossing runs, and was withdrawn (design
+       notes 9.3).
+     - memory_error and memory_pattern through the shifter in CI; before
+       and after in design notes 9.6. integrator_windows and
+       comparator_offset keep their own phase sources, and the slope error
+       through the shifter (10.95 mV at ss_cold) is on signoff/pending.
    * - F5
      - medium
      - Merging switching instants saves under a tenth and invites dropping
