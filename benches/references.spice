@@ -17,10 +17,6 @@
 * transient. The dc values serve operating points of AC and noise decks.
 VYS   vy_s   0 dc {vy} pwl(0 0 50n 0 250n {vy})
 RY    vy_s   vy   100
-* VY is one line across the array, decoupled at its reference, and 1 pF
-* stands for one column's share. With the 100 Ohm source alone, column_flag
-* at ff, 3.6 V, -20 C and 200 nA stopped with "timestep too small" at vy.
-CY    vy     0    1p
 
 * VLOG comes from the pixel replica, which has its own feed at the VDD
 * level so that the power figures count its draw.

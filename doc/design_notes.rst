@@ -617,22 +617,20 @@ sequencer_decision_edge puts the two back on one edge.
 After the VRST compensation of 8.7, column_flag at ff, 3.6 V, -20 C and
 200 nA stopped with "timestep too small" at node vy, 25.23 us into the
 judged frame, 33 ns after the edge that ends the memories' reset slot
-(crossings run on 147988e). VY came from the bench's 100 Ohm source with
-nothing on the node but device capacitance, so the conveyor's and the
-mirror's current steps moved it within picoseconds. On the chip VY is one
-line across the array, decoupled at its reference, so the bench now puts
-1 pF on it for one column's share. The same deck then completed with the
-right flag and 9.30 uA (single run outside CI). In the crossings run on
-2f3f98a, with the capacitor, 28 of the 30 column_flag runs completed with
-the right flag, and two others at the same crossing stopped: 300 pA at
-the photodiode junction 25.43 us into the judged frame (33 ns after the
-edge that opens the Level window) and 500 nA 20.23 us into it (the edge
-that opens the Slope window and starts the hard reset). The stops move
-between nodes and instants with changes that leave every figure within a
-fraction of a millivolt, so that crossing sits at the edge of what the
-rig's settings solve, most often at the photodiode junction, whose
-saturation current is smallest there. The cause was not found (signoff/
-pending). No tolerance of the simulator was changed.
+(crossings run on 147988e, where the other 29 runs completed with the
+right flag). VY comes from the bench's 100 Ohm source with nothing on the
+node but device capacitance. A capacitor of 1 pF on VY, one column's share
+of a decoupled reference line, let that deck complete with the right flag
+and 9.30 uA, but in the crossings run on 2f3f98a two other runs at the
+same crossing stopped (300 pA at the photodiode junction 25.43 us into the
+judged frame, 500 nA 20.23 us into it), and in the CI run on 48655e1
+integrator_wake at ss_cold stopped 0.13 us into the supply ramp at a node
+of vrstref. The capacitor was withdrawn. The stops move between nodes and
+instants with changes that leave every figure within a fraction of a
+millivolt, so that crossing sits at the edge of what the rig's settings
+solve, most often at the photodiode junction, whose saturation current is
+smallest there. The cause was not found (signoff/pending). No tolerance of
+the simulator was changed.
 
 7. Model
 ========

@@ -452,7 +452,7 @@ exist yet.
 The cases below came from a review of the mended column (a clean-clone CI
 run, its netlists, the pending list and runs outside CI) and of the plan
 for lighter whole-column runs. Figures in the last column are from the
-recorded CI run on commit CICOMMIT unless the row names another run.
+recorded CI run on commit 48655e1 unless the row names another run.
 
 .. list-table::
    :header-rows: 1

@@ -2,35 +2,17 @@
 # test_column_frames.py  Known answers for the three-frame measures
 #----------------------------------------------------------------------
 import re
-import subprocess
-import tempfile
+from functools import partial
 from pathlib import Path
 
 import pytest
 
+from test_column_measures import run as run_case
+from test_column_measures import run_text as simulate
+
 CASES = Path(__file__).parent / "cases"
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
-
-def simulate(folder, text):
-    """ngspice on a deck placed as tests/cases/ of a copy, so its includes resolve."""
-    folder = Path(tempfile.mkdtemp(dir=folder))
-    deck = folder / "tests" / "cases" / "deck.spice"
-    deck.parent.mkdir(parents=True)
-    deck.write_text(text)
-    (folder / "benches").symlink_to(CASES.parent.parent / "benches")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True, timeout=120)
-    figures = {name.lower(): float(value) for name, value in re.findall(rf"(?m)^(\w+)\s+=\s+({NUMBER})", done.stdout)}
-    return figures, done.stdout + done.stderr
-
-
-def run(tmp_path, **params):
-    """Run the known-answer deck with some parameters changed."""
-    text = (CASES / "column_frames_signals.spice").read_text()
-    for name, value in params.items():
-        text, count = re.subn(rf"(?m)^\.param {name}\s+= .*$", f".param {name} = {value}", text)
-        assert count == 1, name
-    return simulate(tmp_path, text)
+run = partial(run_case, case="column_frames_signals.spice")
 
 
 def test_each_frame_reads_its_own_window(tmp_path):

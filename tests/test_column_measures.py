@@ -12,12 +12,17 @@ CASES = Path(__file__).parent / "cases"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-def run(tmp_path, **params):
-    """Run the known-answer deck with some parameters changed, return its figures."""
-    text = (CASES / "column_signals.spice").read_text()
+def run(tmp_path, case="column_signals.spice", **params):
+    """Run a known-answer deck with some parameters changed, return its figures."""
+    text = (CASES / case).read_text()
     for name, value in params.items():
-        text, count = re.subn(rf"(?m)^\.param {name} = .*$", f".param {name} = {value}", text)
+        text, count = re.subn(rf"(?m)^\.param {name}\s+= .*$", f".param {name} = {value}", text)
         assert count == 1, name
+    return run_text(tmp_path, text)
+
+
+def run_text(tmp_path, text):
+    """Run a deck's text, return its figures and its output."""
     done = simulate(tmp_path, text)
     figures = {name.lower(): float(value) for name, value in re.findall(rf"(?m)^(\w+)\s+=\s+({NUMBER})", done.stdout)}
     return figures, done.stdout + done.stderr
