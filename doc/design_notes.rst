@@ -988,8 +988,13 @@ The rig's truncation tolerance may rise only when every whole-column run
 (the sign-off's, model_check's two and the column_flag runs of the
 crossings) completes one step above the chosen value (``make
 tolerance-gate``, doc/tolerance_gate.rst). At xtrtol 3 every one of the 89
-runs completed on commit a3ecd81 (the split decision edges in place), and
-the counts fell by 5 to 7 % against xtrtol 2. At xtrtol 4 on the same commit mismatch sample
+runs completed on commit a3ecd81 (the split decision edges in place;
+doc/tolerance_gate.rst names 5237f28, which adds only design notes to it,
+because the first version of the script took the commit at the end of the
+run), and the counts fell by 5 to 7 % against xtrtol 2. The whole-column
+decks, cells and sequencer of the final column are those of a3ecd81. With
+the matched shifter of 9.3 three of the 30 crossing runs stopped at
+xtrtol 3 (commit 2aa1e01). At xtrtol 4 on the same commit mismatch sample
 9 of column_test at tt stopped with "timestep too small" at the photodiode
 junction 50.03 us into the run, among the first 36 runs of the gate (the
 rest were not run). The rig keeps xtrtol 2.

@@ -472,8 +472,12 @@ recorded CI run on commit 48655e1 unless the row names another run.
        keep their length and place (design notes 6.4).
      - The sequencer's bench checks the latch against the reset as a guard
        pair, and the planted fault sequencer_decision_edge is caught by
-       sequencer_bench. ``make crossings`` on CROSSCOMMIT completes all 30
-       column_flag runs with the right flag (doc/crossings.rst).
+       sequencer_bench. All 30 column_flag runs at the crossings completed
+       with the right flag on 8153633 (single runs outside CI) and at
+       xtrtol 3 on a3ecd81 (doc/tolerance_gate.rst). In make crossings at
+       the rig's xtrtol 2 on 147988e, after the VRST compensation change,
+       200 nA at ff, 3.6 V, -20 C stopped at VY (design notes 6.5,
+       signoff/pending).
    * - F2
      - high
      - CI took 119.9 CPU-min, 79 of it in 57 whole-column runs, and the
@@ -523,7 +527,7 @@ recorded CI run on commit 48655e1 unless the row names another run.
      - ``make tolerance-gate`` runs the sign-off's 57 whole-column runs,
        model_check's two and the 30 of the crossings one step above the
        rig's value.
-     - doc/tolerance_gate.rst on GATECOMMIT: every run completes at xtrtol 3,
+     - doc/tolerance_gate.rst on a3ecd81: all 89 runs complete at xtrtol 3,
        so the rig's 2 stands. At xtrtol 4 a mismatch sample stopped (design
        notes 9.5), so 3 cannot be chosen.
    * - F7
