@@ -994,7 +994,10 @@ because the first version of the script took the commit at the end of the
 run), and the counts fell by 5 to 7 % against xtrtol 2. The whole-column
 decks, cells and sequencer of the final column are those of a3ecd81. With
 the matched shifter of 9.3 three of the 30 crossing runs stopped at
-xtrtol 3 (commit 2aa1e01). At xtrtol 4 on the same commit mismatch sample
+xtrtol 3 (commit 2aa1e01). Completion does not follow the tolerance step by
+step: column_flag at ff, 3.6 V, -20 C and 200 nA completed at xtrtol 3 on
+a3ecd81 and stopped at the rig's 2 on 147988e, whose whole-column decks are
+the same (6.5). At xtrtol 4 on a3ecd81 mismatch sample
 9 of column_test at tt stopped with "timestep too small" at the photodiode
 junction 50.03 us into the run, among the first 36 runs of the gate (the
 rest were not run). The rig keeps xtrtol 2.
