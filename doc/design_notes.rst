@@ -1001,3 +1001,51 @@ the same (6.5). At xtrtol 4 on a3ecd81 mismatch sample
 9 of column_test at tt stopped with "timestep too small" at the photodiode
 junction 50.03 us into the run, among the first 36 runs of the gate (the
 rest were not run). The rig keeps xtrtol 2.
+
+9.6 Figures that edges set, before and after
+--------------------------------------------
+The following table gives the figures that the phase edges set, from the
+CI run on f9a40b9 (before) and the recorded CI run on 99be431 (after),
+schematic with the memory pair extracted. The memory figures moved because
+their benches now take the phases through the column's shifter (9.4); the
+others moved by the split decision edges of 6.4 alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Before
+     - After
+   * - Memory error (srmem_error), nA
+     - tt, ss_cold, ff_hot, sf_hot, fs_cold
+     - 4.74, 21.08, 9.20, 25.90, 20.23
+     - 5.04, 2.75, 6.68, 16.89, 11.32
+   * - Memory pattern (srmem_pattern), nA
+     - tt, ss_cold, ff_hot
+     - 20.79, 25.08, 22.87
+     - 9.17, 6.38, 11.15
+   * - Column offset, 3-sigma band of 30 samples, nA
+     - tt
+     - 9.55 to 23.48
+     - 9.59 to 23.46
+   * - Check offset, 3-sigma band of 30 samples, nA
+     - tt
+     - 8.63 to 22.41
+     - 8.61 to 22.39
+   * - Pedestal, uA
+     - tt, ss_cold, ff_hot
+     - 0.203, 0.138, 0.274
+     - 0.203, 0.138, 0.273
+   * - Slope error (integrator_windows), mV
+     - tt, ss_cold, ff_hot
+     - 2.78, 7.73, 3.76
+     - 2.78, 7.73, 3.76
+   * - Crossing margin at the weakest linear pixel, mV
+     - tt, ss_cold, ff_hot
+     - 78.02, 76.26, 80.68
+     - 77.98, 76.27, 80.65
+   * - Integrator wake, us
+     - tt, ss_cold, ff_hot
+     - 0.419, 0.444, 0.430
+     - 0.419, 0.444, 0.430
