@@ -29,7 +29,7 @@ each window, so it is on for 6.8 us of every 25.3 us frame.
 ## Results
 
 The table gives the main figures of the column. They come from one run of
-`.ci/run` in a clean clone of commit 4694fb4 (`signoff run` on
+`.ci/run` in a clean clone of commit 99be431 (`signoff run` on
 `signoff/biolinlog.toml`, corners tt, ss_cold and ff_hot, and on
 `signoff/srmem_pair.toml`, which adds sf_hot and fs_cold). The memory pair is
 drawn, and every row that simulates it uses its capacitance extraction
@@ -44,18 +44,18 @@ corner, and its noise is an estimate from .noise. The datasheet
 | Figure | Limit | Worst figure (where) | View | State |
 |---|---|---|---|---|
 | Mode flag at 10 pA, 100 pA, 5 nA, 500 nA | correct | correct at every corner | extracted pair | met |
-| Power per column at tt, vrstref and vlogref counted | at most 0.7 mW, project row 0.63 mW | 0.385 mW (10 pA) | extracted pair | met |
+| Power per column at tt, vrstref and vlogref counted | at most 0.7 mW, project row 0.63 mW | 0.386 mW (10 pA) | extracted pair | met |
 | Delta-reset output at 500 nA | 8 to 12 uA | 9.31 uA (ss_cold), 9.42 uA at tt | extracted pair | met |
-| Test-mode readout error, ITEST 1 and 9 uA | at most 5 % FS | 0.19 % FS (ss_cold, 9 uA) | extracted pair | met |
+| Test-mode readout error, ITEST 1 and 9 uA | at most 5 % FS | 0.20 % FS (ss_cold, 9 uA) | extracted pair | met |
 | Column offset, mean and 3-sigma of 30 samples at tt | within 200 nA | 23.5 nA | extracted pair | met |
 | Memory-S check frame at 10 uA, 30 samples at tt | within 200 nA | 22.4 nA | extracted pair | met |
-| Memory error at 10 uA, 1 us phases | at most 100 nA | 21.1 nA (ss_cold) | extracted | met |
-| Memory pattern of five currents | at most 100 nA | 25.1 nA (ss_cold) | extracted | met |
+| Memory error at 10 uA, 1 us phases, phases through the column's level shifter | at most 100 nA | 16.9 nA (sf_hot) | extracted | met |
+| Memory pattern of five currents, same drive | at most 100 nA | 11.1 nA (ff_hot) | extracted | met |
 | Drawn memory pair: DRC, LVS | clean, match | 0 errors, match | layout | met |
 | Photodiode against VRST at the end of reset | at most 10 mV | 3.3 mV (ss_cold, 500 nA) | extracted pair | met |
-| VRST reference loop phase margin | at least 45 deg | 57.9 deg (ss_cold) | schematic | met |
-| VRST line 1 us after a reset release | within 10 mV | 0.013 mV | schematic | met |
-| VRST start-up after the supply ramp | at most 10 us | 0.58 us (ss_cold) | schematic | met |
+| VRST reference loop phase margin | at least 45 deg | 66.5 deg (ss_cold) | schematic | met |
+| VRST line 1 us after a reset release | within 10 mV | 0.022 mV | schematic | met |
+| VRST start-up after the supply ramp | at most 10 us | 0.72 us (ss_cold) | schematic | met |
 | Column-bus voltage from VY, 0 to 10 uA | at most 30 mV | 3.3 mV (ff_hot) | schematic | met |
 | CCI overshoot for a 10 % bus step | at most 20 % | 10.1 % (ff_hot, 1 uA) | schematic | met |
 | CCI start-up after the supply ramp | at most 10 us | 4.1 us (ff_hot, no bus current) | schematic | met |
@@ -73,7 +73,7 @@ corner, and its noise is an estimate from .noise. The datasheet
 | Production flag test and memory-S check flag | correct | correct at every corner | extracted pair | met |
 | Test-mirror gain error, and its 3-sigma spread at tt | within 1 % | 0.006 %, spread 0.84 % | schematic | met |
 | Linearity after calibration, ITEST 0 to 10 uA | at most 1 % FS | 0.41 % FS (ff_hot) | model | met |
-| Model against transistors on I_DR at tt, 100 pA and 5 nA | at most 3 % FS | 0.48 % FS (5 nA) | model and extracted pair | met |
+| Model against transistors on I_DR at tt, 100 pA and 5 nA | at most 3 % FS | 1.08 % FS (100 pA) | model and extracted pair | met |
 | Intrascene dynamic range (stretch) | at least 90 dB | 104.8 dB (ff_hot) | model, noise estimate | met |
 | Sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL (Icarus) | met |
 | Sequencer routing violations, setup and hold slack at slow and fast with 5 % derate | 0, at least 0 ns | 0, 49.5 ns, 0.13 ns | routed (OpenROAD) | met |
@@ -85,10 +85,22 @@ the model's figure above is 1.7 to 4.5 times that, so the model overstates
 the error. Every open item and its reason is in `signoff/pending`, which CI
 prints, among them the misses at the corner crossings (`make crossings`,
 recorded in `doc/crossings.rst`), the model's spreads, and the CPU time of
-CI, which was not cut by the third that was aimed at. Four planted faults
-(two in circuits, two in the sequencer) are caught. The CI run took
-19.1 min of wall time and 119.7 CPU-min in all on an 8-core machine
-(`doc/cpu_time.rst`).
+CI, which was not cut by the third that was aimed at. The whole-column runs
+take as many solver iterations as before (2 % more, `doc/cpu_time.rst`
+section 3), because the steps of a switching instant follow the analog
+response of the blocks and not the phase edges (design notes 9). Five
+planted faults (two in circuits, three in the sequencer) are caught. The CI
+run took 22.9 min of wall time and 128.9 CPU-min in all on an 8-core
+machine, against 24.4 min and 154.2 CPU-min for the column before this
+work on the same machine (`doc/cpu_time.rst`).
+
+The integrator reset closes one period after each decision latch falls,
+and the VRST loop keeps 53.9 deg at ff, 3.6 V, -20 C (`doc/crossings.rst`).
+The first pixel frame after power-up is not a valid reading below the
+knee; every later frame and the first frame after a change of mode are
+(datasheet section 3.4, `make frames`). The truncation tolerance of the
+whole-column runs stays at 2, because a run stopped one step above 3
+(`doc/tolerance_gate.rst`, design notes 9.5).
 
 ## Use
 
