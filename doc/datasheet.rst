@@ -282,7 +282,40 @@ frame).
 =============================
 
 Every figure in this section comes from one run of .ci/run in a clean clone
-of commit 4694fb4, except section 4.5, which names its runs. The view of each figure is given with it: whole-column
+of commit 4694fb4, except section 4.5, which names its runs. A later run
+on commit 99be431 (the integrator reset one period after each latch, the
+VRST loop's larger compensation capacitor, the memory benches driven
+through the column's level shifter) changed the following figures, and
+left the others within a few tenths of a percent. The following table
+gives them from that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 4694fb4
+     - 99be431
+   * - Memory error at 10 uA, worst of five corners (extracted)
+     - 21.1 nA (ss_cold)
+     - 16.9 nA (sf_hot)
+   * - Memory pattern, worst of three corners (extracted)
+     - 25.1 nA (ss_cold)
+     - 11.1 nA (ff_hot)
+   * - VRST loop phase margin, worst of three corners (schematic)
+     - 57.9 deg (ss_cold)
+     - 66.5 deg (ss_cold)
+   * - VRST line 1 us after a release (schematic)
+     - 0.013 mV
+     - 0.022 mV
+   * - VRST start-up (schematic)
+     - 0.58 us
+     - 0.72 us
+   * - Model against transistors at tt (model and extracted pair)
+     - 0.48 % FS (5 nA)
+     - 1.08 % FS (100 pA)
+   * - Power at tt, 10 pA (extracted pair)
+     - 0.385 mW
+     - 0.386 mW The view of each figure is given with it: whole-column
 figures are transient runs of the complete column with the sequencer in
 d_cosim, with the memory pair simulated from its capacitance extraction
 and every other block from its schematic (marked extracted pair). Block

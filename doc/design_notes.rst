@@ -811,6 +811,16 @@ noise and mismatch decks, which took about 35 CPU-s of the model bench's
 and 5 nA, of which the whole column took 82 and 80 s of ngspice analysis
 and the memory transient 51 and 49 s.
 
+7.13 Model at 100 pA after the VRST compensation
+------------------------------------------------
+With the 13 um compensation capacitor of 8.7 the model's I_DR at tt and
+100 pA rose from 0.919 to 1.016 uA, while the whole column stayed at 0.908
+uA, so model_check reads 1.08 % FS there against 0.10 % FS before (CI runs
+on f9a40b9 and 99be431). At 5 nA both moved by less than 0.1 nA. The
+model's pixel decks take VRST from vrstref through the release, so the
+slower recovery of the line enters its pedestal, but which deck moves was
+not simulated. The row's limit is 3 % FS.
+
 8. Reset level from a readout replica
 ====================================
 
