@@ -25,7 +25,7 @@ SEQUENCER = "rtl/sequencer.sv"
 BENCHES = (
     ("seq_check", ("benches/seq/frame_model.sv", "benches/seq/seq_check.sv"), ("failures",)),
     ("seq_reset", ("benches/seq/seq_reset.sv",), ("unknown_after_reset",)),
-    ("seq_instants", ("benches/seq/seq_instants.sv",), ("instants_pixel", "instants_check", "instants_test")),
+    ("seq_instants", ("benches/seq/frame_model.sv", "benches/seq/seq_instants.sv"), ("instants_pixel", "instants_check", "instants_test")),
 )
 
 

@@ -38,18 +38,17 @@ GROUPS = [
 ]
 
 
-def set_xtrtol(text, value):
-    """The rig's text with its one xtrtol line set to value."""
-    if len(XTRTOL_LINE.findall(text)) != 1:
-        raise ValueError(f"{RIG}: one 'set xtrtol=N' line expected")
-    return XTRTOL_LINE.sub(f"set xtrtol={value}", text)
-
-
 def rig_xtrtol(text):
     found = XTRTOL_LINE.findall(text)
     if len(found) != 1:
         raise ValueError(f"{RIG}: one 'set xtrtol=N' line expected")
     return int(found[0].split("=")[1])
+
+
+def set_xtrtol(text, value):
+    """The rig's text with its one xtrtol line set to value."""
+    rig_xtrtol(text)
+    return XTRTOL_LINE.sub(f"set xtrtol={value}", text)
 
 
 def outcome(log):
@@ -93,7 +92,8 @@ def record(groups, value, chosen, commit):
              "Truncation tolerance gate", "=========================", "",
              "This file is written by ``make tolerance-gate`` (scripts/tolerance_gate.py) and",
              f"is not edited by hand. It was made at commit {commit} on {datetime.date.today()}, with",
-             f"every whole-column run at xtrtol {value}, one step above the {chosen} that the",
+             f"every whole-column run at xtrtol {value}, "
+             + (f"one step above the {chosen} that the" if value == chosen + 1 else f"against the {chosen} that the"),
              "rig sets. Schematic, memory pair extracted, as in the sign-off.", "",
              "The following table counts the runs of each group that completed.", "",
              ".. list-table::", "   :header-rows: 1", "", "   * - Group", "     - Runs", "     - Completed"]

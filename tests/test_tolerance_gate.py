@@ -66,3 +66,5 @@ def test_record_lists_every_miss_in_either_order():
         assert "at xtrtol 3, one step above the 2" in text
     text, passed = tolerance_gate.record([("sign-off", [good])], 3, 2, "abc1234")
     assert passed and "Every run completed." in text
+    text, _ = tolerance_gate.record([("sign-off", [good])], 4, 2, "abc1234")
+    assert "at xtrtol 4, against the 2 that the" in text and "one step above" not in text

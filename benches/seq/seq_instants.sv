@@ -5,9 +5,9 @@
 
 module seq_instants;
 
-    localparam int FRAME  = 253;
+    import frame_lines::FRAME, frame_lines::MODE;
+
     localparam int FRAMES = 6;
-    localparam int MODE   = 19;
 
     logic        clk     = 1'b0;
     logic        rst_n   = 1'b0;
