@@ -83,7 +83,9 @@ The following table gives the pins of the column top (cells/column.spice).
        drives
    * - OUTP, OUTN
      - output
-     - Integrator outputs (V_OD = OUTP - OUTN, 0.1 V/uA)
+     - Integrator outputs (V_OD = OUTP - OUTN), 0.1 V/uA with nominal
+       cap_cmim. The gain follows the cap_cmim corner, and calibration
+       removes it
    * - FLAG
      - output
      - Comparator decision at VDIG levels, to the sequencer
@@ -168,12 +170,16 @@ sequencer's output delay.
      - D into INA, then IBTL into INB. LEVEL is latched at 26.7
    * - Output
      - 26.9 to 28.1
-     - D into INA. V_OD and the DRO current give I_DR
+     - D into INA from 27.1 to 27.6, where the DRO current gives I_DR.
+       V_OD holds I_DR from the close of the window at 27.6 until the
+       INA hold closes at 27.7, and must be read there. From 27.7 both
+       inputs are held at VCMI, and V_OD drifts with the integrator's
+       offset until the reset at 28.1
 
 Every integrating window lasts 0.5 us and starts with a one-period
 integrator reset and a one-period gap. One input takes a current while the
-other is held at VCMI, so V_OD is 0.1 V/uA. Phases that share a node never
-overlap and are one period apart.
+other is held at VCMI, so V_OD is 0.1 V/uA with nominal cap_cmim. Phases
+that share a node never overlap and are one period apart.
 The integrator reset closes one period after the latch falls, so the
 comparator releases before its inputs are pulled together. The reset
 before the Output window is therefore one period long. The phase lines
@@ -228,7 +234,8 @@ settling, so PD starts 55 to 76 mV below its later level (design notes
 after a change of mode, in either direction, is valid.
 
 The following table gives I_DR in uA of the first three frames after
-power-up and after each change of mode. The figures come from ``make
+power-up and after each change of mode, as the DRO current averaged in the
+output window. The figures come from ``make
 frames`` on commit 147988e (column_frames, schematic with the memory pair
 extracted). Test frames read ITEST of 1 uA, and the odd ones are memory-S
 check frames, which read near zero. Every flag was right.
@@ -351,19 +358,21 @@ The following table gives the whole-column figures.
      - at most 0.7 mW at tt (0.63 mW own)
      - 0.385 mW (tt, 10 pA), vrstref and vlogref counted whole
      - extracted pair
-   * - I_DR at 500 nA
+   * - I_DR at 500 nA, DRO current
      - 8 to 12 uA
      - 9.31 uA (ss_cold), 9.42 uA at tt, 9.54 uA at ff_hot
      - extracted pair
-   * - Test-mode readout error, ITEST of 1 and 9 uA, uncalibrated
+   * - Test-mode readout error on the DRO current, ITEST of 1 and 9 uA,
+       uncalibrated
      - at most 5 % FS
      - 0.19 % FS (ss_cold, 9 uA)
      - extracted pair
    * - Column offset after delta-reset, mean and 3 sigma of 30 samples at tt
      - within 200 nA
-     - 23.5 nA
+     - 23.5 nA (DRO current, test frame at ITEST 0)
      - extracted pair
-   * - Memory-S check frame, I_DR at 10 uA, 30 samples at tt
+   * - Memory-S check frame, I_DR at 10 uA on the DRO current, 30 samples
+       at tt
      - within 200 nA (own)
      - 22.4 nA
      - extracted pair
@@ -375,10 +384,15 @@ The following table gives the whole-column figures.
      - at most 20 mV (own)
      - 47.0 mV (ff_hot, 10 pA), unmet, out of reach
      - extracted pair
-   * - Test frame after a 500 nA pixel frame, and the reverse
+   * - Test frame after a 500 nA pixel frame, and the reverse, DRO current
      - flag kept, at most 5 % FS (own)
      - kept, 0.055 % FS
      - extracted pair
+
+The I_DR, readout error and offset figures in this table are the DRO
+current averaged inside the output window, from 27.15 to 27.58 us. A
+reading of V_OD adds the integrator's own offset, which the column offset
+above leaves out.
 
 4.2 Blocks
 ----------
@@ -541,7 +555,7 @@ The following table gives the calibrated test-mode linearity of the whole
 column on transistors beside the model's. The transistor figures come from
 one run of ``make linearity`` at commit f4e956a (column_test at nine ITEST
 levels from 0 to 10 uA, calibrated at 0, 1 and 9 uA by model/calibrate.py,
-integrator reading, memory pair extracted and rest schematic), recorded in
+V_OD read at 27.7 us, memory pair extracted and rest schematic), recorded in
 doc/linearity.rst. The model figures come from the model bench in the CI run on 4694fb4, with
 memory D read 2.1 us after its write (design notes 7.10). The model bench prints the record and the ratio as
 linearity_record_pct and linearity_ratio.
@@ -579,8 +593,8 @@ from the transistor samples and from the model's Pelgrom estimate.
      - Transistor samples
      - Model
    * - Column offset after delta-reset, 3 sigma about the mean
-     - 7.0 nA about a mean of 16.5 nA (column_test, 30 samples, extracted
-       pair, CI run on 4694fb4)
+     - 7.0 nA about a mean of 16.5 nA (DRO current, test frame at ITEST 0,
+       column_test, 30 samples, extracted pair, CI run on 4694fb4)
      - 3.4 nA (fine switches of S and D)
    * - Pedestal, sigma
      - 12 nA about a mean of 0.203 uA (pixel_pedestal, 30 samples,
@@ -774,7 +788,8 @@ missing, repeated, garbled or non-rising reading fails with a message, and
 no table is written.
 
 The readings file holds one line for each ITEST, the ITEST in uA and the
-reading (V_OD of the output window, or any number proportional to it).
+reading (V_OD read after the output window closes at 27.6 us and before
+the INA hold closes at 27.7 us, or any number proportional to it).
 The lookup table holds the column's name, the zero, gain and k, each on a
 line of its own, the line "table", and then one row for every 0.1 uA from
 -0.5 to 12 uA with the raw reading and the current in uA that it stands for.

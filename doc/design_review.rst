@@ -535,3 +535,9 @@ recorded CI run on commit 48655e1 unless the row names another run.
      - The first pixel frame after power-up read -0.43 uA at 10 pA at tt.
      - The datasheet states which frames are valid (section 3.4).
      - ``make frames`` (column_frames), recorded in datasheet 3.4.
+   * - F8
+     - medium
+     - The datasheet let V_OD be read past the hold at 27.7 us, gave
+       0.1 V/uA at any cap_cmim corner, and named no offset reading.
+     - It names each figure's reading and the V_OD instant.
+     - No run: documents only.

@@ -45,10 +45,10 @@ corner, and its noise is an estimate from .noise. The datasheet
 |---|---|---|---|---|
 | Mode flag at 10 pA, 100 pA, 5 nA, 500 nA | correct | correct at every corner | extracted pair | met |
 | Power per column at tt, vrstref and vlogref counted | at most 0.7 mW, project row 0.63 mW | 0.386 mW (10 pA) | extracted pair | met |
-| Delta-reset output at 500 nA | 8 to 12 uA | 9.31 uA (ss_cold), 9.42 uA at tt | extracted pair | met |
-| Test-mode readout error, ITEST 1 and 9 uA | at most 5 % FS | 0.20 % FS (ss_cold, 9 uA) | extracted pair | met |
-| Column offset, mean and 3-sigma of 30 samples at tt | within 200 nA | 23.5 nA | extracted pair | met |
-| Memory-S check frame at 10 uA, 30 samples at tt | within 200 nA | 22.4 nA | extracted pair | met |
+| Delta-reset output at 500 nA, DRO current | 8 to 12 uA | 9.31 uA (ss_cold), 9.42 uA at tt | extracted pair | met |
+| Test-mode readout error on the DRO current, ITEST 1 and 9 uA | at most 5 % FS | 0.20 % FS (ss_cold, 9 uA) | extracted pair | met |
+| Column offset on the DRO current, test frame at ITEST 0, mean and 3-sigma of 30 samples at tt | within 200 nA | 23.5 nA | extracted pair | met |
+| Memory-S check frame at 10 uA on the DRO current, 30 samples at tt | within 200 nA | 22.4 nA | extracted pair | met |
 | Memory error at 10 uA, 1 us phases, phases through the column's level shifter | at most 100 nA | 16.9 nA (sf_hot) | extracted | met |
 | Memory pattern of five currents, same drive | at most 100 nA | 11.1 nA (ff_hot) | extracted | met |
 | Drawn memory pair: DRC, LVS | clean, match | 0 errors, match | layout | met |
