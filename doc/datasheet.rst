@@ -389,10 +389,9 @@ The following table gives the whole-column figures.
      - kept, 0.055 % FS
      - extracted pair
 
-The I_DR, readout error and offset figures in this table are the DRO
-current averaged inside the output window, from 27.15 to 27.58 us. A
-reading of V_OD adds the integrator's own offset, which the column offset
-above leaves out.
+The DRO current in this table is averaged inside the output window, from
+27.15 to 27.58 us. A reading of V_OD adds the integrator's own offset,
+which the column offset above leaves out.
 
 4.2 Blocks
 ----------
